@@ -155,22 +155,4 @@ xdb_out_n   hold_b     db_slow    gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xdb_out_p   hold_b     db_slow    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
 
-* ------------------------------------------------------------------------------
-*  Wire estimates
-* ------------------------------------------------------------------------------
-cwire_clk_b     clk_b      gnd  2f
-cwire_clk_buf   clk_buf    gnd  2f
-cwire_plate_in  plate_in   gnd  2f
-cwire_p_in      p_in       gnd  1f
-cwire_pb_in     pb_in      gnd  1f
-cwire_p_pre     p_pre      gnd  2f
-cwire_pb_pre    pb_pre     gnd  2f
-cwire_phase_a   phase_a_n  gnd  1f
-cwire_phase_b   phase_b_n  gnd  1f
-cwire_hold_a    hold_a     gnd  1f
-cwire_hold_b    hold_b     gnd  1f
-cwire_pd_rc     pd_rc      gnd  1f
-cwire_da_rc     da_rc      gnd  1f
-cwire_db_rc     db_rc      gnd  1f
-
 .ends clock_driver

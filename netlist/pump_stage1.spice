@@ -36,22 +36,13 @@ xselect_a   a     b     pw1   pw1   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xselect_b   b     a     pw1   pw1   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, carries only well charge
 
-* The PW1 junction to the deep n-well is a plain capacitor. The kit's well
-* diodes carry a near-zero series resistance that lets VNEG1 drift by tens of
-* mV in transient, depending on the time step.
-cwell       pw1   vdda  17f                                        $ 8 um x 6 um well junction at 2.4 V reverse
-
 * ------------------------------------------------------------------------------
 *  VNEG1 reservoir
 * ------------------------------------------------------------------------------
-xreservoir  vneg1 gnd   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, 35 mV ripple at 2 uA
-
-* ------------------------------------------------------------------------------
-*  Parasitic estimates
-* ------------------------------------------------------------------------------
-cwire_a     a     gnd   65f                                        $ plate and wire, with junctions 12 % of 600 fF
-cwire_b     b     gnd   65f                                        $ plate and wire, with junctions 12 % of 600 fF
-cwire_pw1   pw1   gnd   2f                                         $ wire estimate
-cwire_vneg1 vneg1 gnd   5f                                         $ wire estimate
+* Four equal units, because one 2 pF MIM is beyond the 30 um generator limit.
+xreservoir_1 vneg1 gnd  sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75 $ quarter of 2 pF, 35 mV ripple at 2 uA
+xreservoir_2 vneg1 gnd  sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75 $ quarter of 2 pF, 35 mV ripple at 2 uA
+xreservoir_3 vneg1 gnd  sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75 $ quarter of 2 pF, 35 mV ripple at 2 uA
+xreservoir_4 vneg1 gnd  sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75 $ quarter of 2 pF, 35 mV ripple at 2 uA
 
 .ends pump_stage1

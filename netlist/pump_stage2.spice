@@ -13,57 +13,56 @@
 * input buffers
 * The clear coupler is driven one inverter ahead of the kick coupler, so
 * clear falls before kick rises and the kick is never drained as it starts.
-xbuffer1_n  input_bar    in           gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, a few fF of load on ga
-xbuffer1_p  input_bar    in           vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xbuffer2_n  clear_drive  input_bar    gnd   gnd   sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ drives 20 fF coupler and the next stage
-xbuffer2_p  clear_drive  input_bar    vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ twice the NMOS for even edges
-xbuffer3_n  kick_drive   clear_drive  gnd   gnd   sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                                  $ drives the 100 fF kick coupler in 0.3 ns
-xbuffer3_p  kick_drive   clear_drive  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ twice the NMOS for even edges
+* Only the falling input edge counts against the nesting of the switch
+* gates, so the chain is skewed towards it.
+xbuffer1_n  input_bar    in           gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.15 as=0.15 pd=1.58 ps=1.58                                  $ a few fF of load on ga
+xbuffer1_p  input_bar    in           vdda  vdda  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ skewed for the falling input
+xbuffer2_n  clear_drive  input_bar    gnd   gnd   sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ skewed for the falling input
+xbuffer2_p  clear_drive  input_bar    vdda  vdda  sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ drives the clear coupler and the next stage
+xbuffer3_n  kick_drive   clear_drive  gnd   gnd   sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=9.16 ps=9.16                                  $ drawn as two 2 um devices
+xbuffer3_p  kick_drive   clear_drive  vdda  vdda  sky130_fd_pr__pfet_01v8 w=12 l=0.15
++ ad=3.48 as=3.48 pd=25.74 ps=25.74                                $ drawn as three 4 um devices, skewed for the kick
 
 * pull-up under cascode
 * The cascode gate rests at gnd, so the pull-up node never falls below about
 * 0.4 V and the 1.8 V device sees little more than vdda. The gate is kicked
 * about 0.5 V below gnd while the output rises, which lets the pull-up work
 * at power-up with pw2 and vneg1 still at 0 V.
-xpullup     pullup_mid   kick_drive   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ rise within 2.5 ns at ss_cold
-xcascode    out          cascode_gate pullup_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ small drain load on the output
-xcascode_kick cascode_gate kick_drive sky130_fd_pr__cap_mim_m3_1 w=1 l=1   $ 2.6 fF, kick of about 0.4 vdda
-xcascode_hold cascode_gate gnd        sky130_fd_pr__cap_mim_m3_1 w=1 l=1   $ 2.6 fF, keeps the kick within 0.5 V of gnd
+xpullup     pullup_mid   kick_drive   vdda  vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.49 as=0.49 pd=3.94 ps=3.94                                  $ keeps the cascode source near vdda
+xcascode    out          cascode_gate pullup_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=0.5
++ ad=0.37 as=0.37 pd=3.1 ps=3.1                                    $ rise within 2 ns at ss_cold, small drain load
+xcascode_kick cascode_gate kick_drive sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9.5 fF, smallest drawn, kick of about 0.45 vdda
+xcascode_hold cascode_gate gnd        sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ 9.5 fF, as the kick cap, kick within 0.6 V of gnd
 xcascode_rest cascode_gate kick_drive gnd pw2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, restores the gate to gnd
 
 * coupled pull-down
-xpulldown   out          kick         pw2   pw2   sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5
-+ ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ fall within 2 ns at ss_cold on a 1 V kick
-xkick_cap   kick         kick_drive   sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, lifts kick about 1 V above pw2
+* The thick NMOS sits barely above threshold on a 1 V kick at ss_cold, so
+* its current rises steeply with the kick. The kick coupler is sized for
+* 0.95 vdda against the gate and wire load.
+xpulldown   out          kick         pw2   pw2   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
++ ad=0.58 as=1.16 pd=4.58 ps=9.16                                  $ two fingers on one drain, fall within 2 ns at ss_cold as drawn
+xkick_cap   kick         kick_drive   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF, kick of 0.95 vdda
 
 * kick restore while the input is high
 * Clear is restored by the partner shifter's clear, which is high while this
 * input is low. A restore keyed to this shifter's own kick locked up at
-* start-up, when pw2 fell faster than the kick followed it.
-xkick_rest  kick         clear        pw2   pw2   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5
+* start-up, when pw2 fell faster than the kick followed it. Both restores
+* are thin devices in pw2, whose 0.7 V threshold at ss_cold lies well under
+* the clear swing. Each sees about the kick swing (1.25 V at ff_hot) in
+* regulation, and up to 1.75 V while pw2 falls under a floating kick at
+* start-up.
+xkick_rest  kick         clear        pw2   pw2   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ settles kick within the 40 ns phase
-xclear_cap  clear        clear_drive  sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ 20 fF, clear swings about 1 V
-xclear_rest clear        partner_clear pw2  pw2   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+xclear_cap  clear        clear_drive  sky130_fd_pr__cap_mim_m3_1 w=3 l=5.5   $ 34 fF, clear swings about 0.9 vdda
+xclear_rest clear        partner_clear pw2  pw2   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, restore only
-
-* wire estimates
-cwire_out   out          gnd   1f                                  $ wire estimate, route to three switch gates
-cwire_kick  kick         gnd   0.5f                                $ wire estimate
-cwire_clear clear        gnd   0.5f                                $ wire estimate
-cwire_mid   pullup_mid   gnd   0.5f                                $ wire estimate
-cwire_gate  cascode_gate gnd   0.5f                                $ wire estimate
-cwire_drive kick_drive   gnd   1f                                  $ wire estimate
-cwire_cdrv  clear_drive  gnd   0.5f                                $ wire estimate
-cwire_bar   input_bar    gnd   0.5f                                $ wire estimate
 
 .ends level_shifter
 
@@ -105,21 +104,11 @@ xwell_out_a pw2          well_b       well_a pw2  sky130_fd_pr__nfet_g5v0d10v5 w
 xwell_out_b pw2          well_a       well_b pw2  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, carries only shifter charge
 
-* pw2 reservoir and well junction
-* The junction to the deep n-well is a plain capacitor. The kit's well diode
-* models leak and drift in transient on switching wells.
+* pw2 reservoir
 xreservoir  pw2          gnd          sky130_fd_pr__cap_mim_m3_1 w=12 l=12       $ 300 fF, shifter charge moves pw2 under 0.1 V
-cwell       pw2          vdda  45f                                 $ 15 um x 12 um well junction at 3.5 V reverse
 
 * gate level shifters
 xshift_a    vdda gnd ga pw2 ga_hv clear_a clear_b level_shifter
 xshift_b    vdda gnd gb pw2 gb_hv clear_b clear_a level_shifter
-
-* parasitic estimates
-cwire_c     c            gnd   36f                                 $ plate and wire, with junctions 12 % of 300 fF
-cwire_d     d            gnd   36f                                 $ plate and wire, with junctions 12 % of 300 fF
-cwire_wa    well_a       gnd   18f                                 $ plate and wire, with junctions 12 % of 150 fF
-cwire_wb    well_b       gnd   18f                                 $ plate and wire, with junctions 12 % of 150 fF
-cwire_pw2   pw2          gnd   2f                                  $ wire estimate
 
 .ends pump_stage2
