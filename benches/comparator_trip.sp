@@ -24,10 +24,16 @@ rstrobe strobe_source strobe 50
 *  Divider and comparator
 * ------------------------------------------------------------------------------
 xdivider vref tap vbb 0 divider
-xdut     vdda 0 strobe tap below comparator
-cbelow   below 0 5f
+xdut     vdda 0 strobe 0 tap below comparator
+
+* below drives a kit buffer from vdda, as the controller's flop input
+xload    below 0 0 vdda vdda below_load sky130_fd_sc_hd__buf_1
+cwire    below 0 2f
 
 .save v(vref) v(vbb) v(tap) v(xdut.ref) v(strobe) v(below) v(vdda) i(vdda)
+.save v(xdut.strobe_b) v(xdut.side_t) v(xdut.side_r) v(xdut.out_t) v(xdut.out_r)
+.save v(xdut.sense_t) v(xdut.sense_r) v(xdut.set) v(xdut.clear) v(xdut.strobe_d)
+.save v(xdut.reset_s) v(xdut.pulse) v(xdut.hold)
 .options method=gear trtol=1
 
 * ------------------------------------------------------------------------------
@@ -40,6 +46,19 @@ tran 1n 204u 0 5n
 meas tran supply avg i(vdda) from=4u to=14u
 let comp_idd_na = -supply * 1e9
 echo "comp_idd_na = $&comp_idd_na"
+
+* lowest n+ node in the substrate, over every NMOS drain of the comparator
+let comp_min_nplus = vecmin(v(below))
+set nplus_lowest = below
+foreach node strobe_b side_t side_r out_t out_r sense_t sense_r set clear strobe_d reset_s pulse hold
+  let low = vecmin(v(xdut.$node))
+  if low lt comp_min_nplus
+    let comp_min_nplus = low
+    set nplus_lowest = $node
+  end
+end
+echo "comp_min_nplus = $&comp_min_nplus"
+echo "comp_min_nplus at node $nplus_lowest"
 
 let tap_ideal = (2 * v(vref) + v(vbb)) / 3
 let tap_input = v(tap) - v(xdut.ref)

@@ -41,10 +41,15 @@ xsource_rs source 0     0 sky130_fd_pr__res_high_po_0p35 l=9.1
 xsource_cl tap   0      sky130_fd_pr__cap_mim_m3_1 w=7.38 l=7.38
 csource    tap   0      2f
 
-xdut     vdda 0 strobe tap below comparator
-cbelow   below 0 5f
+xdut     vdda 0 strobe 0 tap below comparator
+
+* below drives a kit buffer from vdda, as the controller's flop input
+xload    below 0 0 vdda vdda below_load sky130_fd_sc_hd__buf_1
+cwire    below 0 2f
 
 .save v(strobe) v(below) v(vdda) v(tap) v(xdut.ref) v(xdut.out_t) v(xdut.out_r) v(xdut.pulse)
+.save v(xdut.strobe_b) v(xdut.side_t) v(xdut.side_r) v(xdut.sense_t) v(xdut.sense_r)
+.save v(xdut.set) v(xdut.clear) v(xdut.strobe_d) v(xdut.reset_s) v(xdut.hold)
 .options method=gear trtol=1 reltol=1e-5
 
 * ------------------------------------------------------------------------------
@@ -104,6 +109,18 @@ set undecided_ns = "$&comp_undecided_ns"
 set hold = "$&comp_hold"
 set balance_uv = "$&comp_balance_uv"
 
+* lowest n+ node in the substrate, over every NMOS drain of the comparator
+let nplus_min = vecmin(v(below))
+set nplus_lowest = below
+foreach node strobe_b side_t side_r out_t out_r sense_t sense_r set clear strobe_d reset_s pulse hold
+  let low = vecmin(v(xdut.$node))
+  if low lt nplus_min
+    let nplus_min = low
+    set nplus_lowest = $node
+  end
+end
+set nplus_min = "$&nplus_min"
+
 * 2 mV below the balance point
 let decide_input = $balance - 2e-3
 alterparam vsmall = $&decide_input
@@ -114,12 +131,27 @@ meas tran strobe_rise when v(strobe)=$&threshold rise=1 from=10.9u
 meas tran below_rise when v(below)=$&threshold rise=1 from=11u
 let comp_decide_ns = (below_rise - strobe_rise) * 1e9
 
+let comp_min_nplus = $nplus_min
+if vecmin(v(below)) lt comp_min_nplus
+  let comp_min_nplus = vecmin(v(below))
+  set nplus_lowest = below
+end
+foreach node strobe_b side_t side_r out_t out_r sense_t sense_r set clear strobe_d reset_s pulse hold
+  let low = vecmin(v(xdut.$node))
+  if low lt comp_min_nplus
+    let comp_min_nplus = low
+    set nplus_lowest = $node
+  end
+end
+
 if $sane
   echo "comp_undecided_below = $undecided_below"
   echo "comp_undecided_ns = $undecided_ns"
   echo "comp_hold = $hold"
   echo "comp_balance_uv = $balance_uv"
   echo "comp_decide_ns = $&comp_decide_ns"
+  echo "comp_min_nplus = $&comp_min_nplus"
+  echo "comp_min_nplus at node $nplus_lowest"
 end
 .endc
 .end

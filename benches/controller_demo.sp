@@ -31,11 +31,12 @@ rbelow below_source below 1k
 *  Controller and loads
 * ------------------------------------------------------------------------------
 
-xcontrol vlogic 0 clk rst_n below pump_clk strobe vbb_ok controller
+xcontrol vlogic 0 clk rst_n below pump_clk strobe coarse vbb_ok controller
 
 * clock driver input and comparator clock, wire estimates included
 cpump   pump_clk 0 20f
 cstrobe strobe   0 30f
+ccoarse coarse   0 30f
 cok     vbb_ok   0 5f
 
 .save v(vlogic) v(pump_clk) v(strobe) v(vbb_ok)

@@ -20,7 +20,7 @@ vbody      vbb 0 pwl(0 {vbb_level} {step_time} {vbb_level} {step_time+step_edge}
 
 * The comparator is the tap's load, resting in reset as it does between strobes
 vsupply    vdda 0 {vdd}
-xload      vdda 0 0 tap below comparator
+xload      vdda 0 0 0 tap below comparator
 
 xdut vref tap vbb 0 divider
 

@@ -1,51 +1,39 @@
 regulate: limit cycles from VBB preset to -1.40 V
 * ------------------------------------------------------------------------------
-*  regulate.sp   ripple, band edges and supply current
+*  regulate.sp   band edges, ripple and supply current
 * ------------------------------------------------------------------------------
 
-.include ../netlist/pump_core.spice
 .include ../netlist/kabnegbiaspump.spice
 .include controller.spice
+.include stimulus.spice
 
-.param iload=100n
+* The reference is steady from the operating point on. A ramp would kick the
+* tap through the speed-up capacitors, and the tap then takes microseconds to
+* settle through 5 Mohm. The supplies still ramp, so that no latch starts
+* metastable.
+.param iload      = 100n
+.param tramp      = 0.5u
+.param trelease   = 1u
+.param vref_start = 0.75
 
-* The kit's poly resistor model can overflow in the first Newton steps of the
-* operating point (seen in a mismatch sample at ss_cold), so the operating
-* point goes straight to gmin stepping.
-.options noopiter
-
-* supplies; the controller has its own so that idd is the analog current alone.
-* They ramp from 0 V so that the operating point leaves no latch metastable.
-vvdda   vdda   0 pwl(0 0 0.5u {vdd})
-vvlogic vlogic 0 pwl(0 0 0.5u {vdd})
-
-* Reference through 10 kohm. It is steady from the operating point on, because
-* a ramp would kick the tap through the speed-up capacitors, and the tap then
-* takes microseconds to settle through 5 Mohm.
-vvref vref_source 0 0.75
-rvref vref_source vref 10k
-
-* 10 MHz clock through 50 ohm, reset released after 1 us
-vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
-rrst rst_source rst_n 50
-
-* controller (co-simulated) and analog top
-xcontrol vlogic 0 clk rst_n below pump_clk strobe vbb_ok controller
-xdut vdda 0 vref vbb pump_clk strobe below kabnegbiaspump
-
-* load: 20 pF and a resistor drawing iload at -1.5 V, preset to -1.40 V
-cload vbb 0 20p
-rload vbb 0 {1.5/max(iload, 1e-15)}
+xdut vdda 0 vref vbb pump_clk strobe coarse below kabnegbiaspump
 .ic v(vbb)=-1.40
 
+* ------------------------------------------------------------------------------
+*  End of run
+* ------------------------------------------------------------------------------
+* The fifth 0 to 1 of below comes after the coarse 1, the first 1 at the set
+* point and three cycle starts, so the measure sees two whole cycles after
+* the landing. A 1 held across the change of threshold only delays it.
+.include stop.spice
+
 .control
-save v(vbb) v(strobe) v(below) v(vlogic) i(vvdda)
-tran 2n 70u
+save v(vbb) v(strobe) v(coarse) v(below) v(vlogic) i(vvdda) v(stop_fifth)
+stop when v(stop_fifth) > 0.5
+tran 10n 60u
 let idd = -i(vvdda)
 set wr_singlescale
 set wr_vecnames
-wrdata regulate.dat v(vbb) v(strobe) v(below) v(vlogic) idd
+wrdata regulate.dat v(vbb) v(strobe) v(coarse) v(below) v(vlogic) idd
 .endc
 .end

@@ -19,11 +19,12 @@ xlower_4    lower_3    vbb        gnd   sky130_fd_pr__res_xhigh_po_0p35 l=508.5 
 * ------------------------------------------------------------------------------
 *  Speed-up capacitors, top plate on the tap
 * ------------------------------------------------------------------------------
-* The upper capacitor is 135 fF, not 200 fF. With the comparator input (about
-* 37 fF in reset) and the poly parasitics on the tap, the tap then sees about
-* 300 fF in all and steps by a third of VBB, as the resistors do.
-xspeed_upper tap       vref       sky130_fd_pr__cap_mim_m3_1 w=8.01 l=8.01   $ 135 fF, with the tap loads twice the lower one
-xspeed_lower tap       vbb        sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92   $ 100 fF
+* The capacitors are about twice what the tap loads alone would need. The
+* MIMs move by -11 % and +12 % over the passive corners while the comparator
+* input and the poly parasitics on the tap do not, and with 135 fF and 100 fF
+* that left the tap 2.3 % short of a VBB step at low passives and 1.3 V.
+xspeed_upper tap       vref       sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7   $ 330 fF, with the tap loads twice the lower one
+xspeed_lower tap       vbb        sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8     $ 200 fF, swamps the loads that miss the MIM corner
 
 * ------------------------------------------------------------------------------
 *  String compensation

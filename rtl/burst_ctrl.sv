@@ -8,6 +8,7 @@ module burst_ctrl (
     input  logic below,
     output logic pump_clk,
     output logic strobe,
+    output logic coarse,
     output logic vbb_ok
 );
 
@@ -19,30 +20,55 @@ module burst_ctrl (
     localparam logic [3:0] BURST_FIRST  = 4'd2;
     localparam logic [3:0] BURST_STEP   = 4'd2;
     localparam logic [3:0] BURST_LAST   = 4'd10;
+    localparam logic [3:0] PATIENCE     = 4'd8;
     localparam logic [2:0] LOOK_BACK    = 3'd7;
     localparam logic [3:0] OK_SAMPLES   = 4'd8;
+
+    // -------------------------------------------------------------------------
+    //  Phases
+    // -------------------------------------------------------------------------
+
+    // PUMPDOWN runs the pump against the coarse threshold (about -1.37 V),
+    // APPROACH takes two-clock bursts against the set point, and REGULATE
+    // starts at the first below = 1 at the set point.
+    typedef enum logic [1:0] {PUMPDOWN, APPROACH, REGULATE} phase_t;
+    phase_t phase;
 
     // -------------------------------------------------------------------------
     //  Strobe sequencer
     // -------------------------------------------------------------------------
 
-    // The count resets to its last value, so the first clock after reset
-    // already strobes and strobe always equals (count == 0).
+    // The count resets one short of its last value, so the first strobe
+    // after reset comes at the second clock, behind a whole coarse lead, and
+    // strobe always equals (count == 0).
     logic [3:0] count;
+    logic [3:0] count_next;
     logic       sample;
+
+    assign count_next = (count == PERIOD_LAST) ? 4'd0 : count + 4'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count  <= PERIOD_LAST;
+            count  <= PERIOD_LAST - 4'd1;
             strobe <= 1'b0;
         end else begin
-            count  <= (count == PERIOD_LAST) ? 4'd0 : count + 4'd1;
-            strobe <= (count == PERIOD_LAST);
+            count  <= count_next;
+            strobe <= (count_next == 4'd0);
         end
     end
 
     // below is taken on the edge that ends the strobe clock
     assign sample = strobe;
+
+    // The coarse threshold is raised from the clock before the strobe until
+    // the sampling edge, so its step on the comparator has settled when the
+    // strobe rises and the decision is latched before it falls.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            coarse <= 1'b0;
+        else
+            coarse <= (phase == PUMPDOWN) && (count_next == PERIOD_LAST || count_next == 4'd0);
+    end
 
     // -------------------------------------------------------------------------
     //  Burst length and pump enable
@@ -50,27 +76,42 @@ module burst_ctrl (
 
     // The enable set on one edge passes the pump clock pulse of the next.
     // A burst of N pulses therefore loads N - 1 into the remaining count.
-    logic       settled;
+    // In PUMPDOWN the pump rests over the strobe and sampling clocks, so no
+    // pulse lands between a decision and its effect.
     logic [3:0] burst_length;
     logic [3:0] remaining;
+    logic [3:0] patient;
     logic       enable;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settled      <= 1'b0;
+            phase        <= PUMPDOWN;
             burst_length <= BURST_FIRST;
             remaining    <= 4'd0;
+            patient      <= 4'd0;
             enable       <= 1'b0;
         end else if (sample && below) begin
-            settled      <= 1'b1;
+            if (phase == PUMPDOWN)
+                phase    <= APPROACH;
+            else
+                phase    <= REGULATE;
             burst_length <= BURST_FIRST;
             remaining    <= 4'd0;
             enable       <= 1'b0;
-        end else if (!settled) begin
-            enable       <= 1'b1;
+        end else if (phase == PUMPDOWN) begin
+            enable       <= (count_next != PERIOD_LAST) && (count_next != 4'd0);
         end else if (sample) begin
-            burst_length <= (burst_length == BURST_LAST) ? BURST_LAST : burst_length + BURST_STEP;
-            remaining    <= burst_length - 4'd1;
+            // Bursts hold at two clocks for the first decisions of APPROACH,
+            // then grow as in regulation, so a light load lands within two
+            // clocks of the set point and a heavy one still gets the pump.
+            if (phase == APPROACH && patient != PATIENCE) begin
+                patient      <= patient + 4'd1;
+                burst_length <= BURST_FIRST + BURST_STEP;
+                remaining    <= BURST_FIRST - 4'd1;
+            end else begin
+                burst_length <= (burst_length == BURST_LAST) ? BURST_LAST : burst_length + BURST_STEP;
+                remaining    <= burst_length - 4'd1;
+            end
             enable       <= 1'b1;
         end else if (remaining != 4'd0) begin
             remaining    <= remaining - 4'd1;
@@ -91,15 +132,18 @@ module burst_ctrl (
     //  Band detector and vbb_ok
     // -------------------------------------------------------------------------
 
-    // Samples stay out of band until below has read 1 and then 0 again. A
-    // power-up overshoot reads 1 on every sample and so never raises vbb_ok.
+    // Only decisions at the set point are band samples. Samples stay out of
+    // band until below has read 1 and then 0 again in REGULATE, so a
+    // power-up overshoot that reads 1 on every sample never raises vbb_ok.
     // quiet starts saturated, so a 0 before the first 1 is out of band too.
+    logic       band_sample;
     logic       armed;
     logic [2:0] quiet;
     logic [3:0] in_band_run;
     logic       in_band;
 
-    assign in_band = below ? armed : (quiet < LOOK_BACK);
+    assign band_sample = sample && (phase != PUMPDOWN);
+    assign in_band     = below ? armed : (quiet < LOOK_BACK);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,8 +151,8 @@ module burst_ctrl (
             quiet       <= LOOK_BACK;
             in_band_run <= 4'd0;
             vbb_ok      <= 1'b0;
-        end else if (sample) begin
-            armed       <= armed || (settled && !below);
+        end else if (band_sample) begin
+            armed       <= armed || (phase == REGULATE && !below);
             quiet       <= below ? 3'd0 : (quiet == LOOK_BACK ? LOOK_BACK : quiet + 3'd1);
             if (in_band) begin
                 in_band_run <= (in_band_run == OK_SAMPLES) ? OK_SAMPLES : in_band_run + 4'd1;

@@ -7,15 +7,16 @@
 // ivlng lists ports by vector, so each direction is one bus
 module burst_ctrl_cosim (
     input  wire [2:0] inputs,
-    output wire [2:0] outputs
+    output wire [3:0] outputs
 );
 
     burst_ctrl controller (
         .clk      (inputs[2]),
         .rst_n    (inputs[1]),
         .below    (inputs[0]),
-        .pump_clk (outputs[2]),
-        .strobe   (outputs[1]),
+        .pump_clk (outputs[3]),
+        .strobe   (outputs[2]),
+        .coarse   (outputs[1]),
         .vbb_ok   (outputs[0])
     );
 

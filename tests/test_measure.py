@@ -60,6 +60,15 @@ def test_powerup_known_answer(tmp_path):
     assert figures["ok_falls"] == 0
 
 
+def test_powerup_lowest_in_both_orders(tmp_path):
+    early = powerup_columns(settle=-1.52)
+    late = powerup_columns(settle=-1.52, overshoot=-1.63)
+    early_figures = measure.powerup(measure.read_table(write_table(tmp_path / "p.dat", early), measure.BENCHES["powerup"][1]))
+    late_figures = measure.powerup(measure.read_table(write_table(tmp_path / "p.dat", late), measure.BENCHES["powerup"][1]))
+    assert early_figures["vbb_lowest"] == pytest.approx(-1.60, abs=1e-6)
+    assert late_figures["vbb_lowest"] == pytest.approx(-1.63, abs=1e-6)
+
+
 def test_powerup_band_error_takes_the_larger_side(tmp_path):
     for settle, expected in ((-1.47, 30.0), (-1.56, 60.0)):
         columns = powerup_columns(settle=settle)
@@ -106,57 +115,189 @@ def test_powerup_never_in_band_fails(tmp_path):
 #  Regulation
 # ------------------------------------------------------------------------------
 
-def regulate_columns(pattern, vbb_points):
+def regulate_columns(pattern, vbb_points, coarse=()):
+    """Decision i samples below at (i + 0.3) us; indexes in coarse are taken
+    with the coarse threshold raised."""
     time = np.arange(0, len(pattern) * 1e-6 + 0.5e-6, STEP)
     strobe = np.zeros_like(time)
+    raised = np.zeros_like(time)
     below = np.zeros_like(time)
     for index, value in enumerate(pattern):
         start = index * 1e-6 + 0.2e-6
         strobe = np.where((time >= start) & (time < start + 100e-9), 1.2, strobe)
+        if index in coarse:
+            raised = np.where((time >= start - 100e-9) & (time < start + 100e-9), 1.2, raised)
         below = np.where((time >= start + 20e-9) & (time < start + 1e-6), 1.2 * value, below)
     vbb = np.interp(time, *zip(*vbb_points))
     idd = np.where(np.mod(time, 1e-6) < 0.25e-6, 4e-6, 0.0)
-    return {"time": time, "vlogic": np.full_like(time, 1.2), "strobe": strobe, "below": below, "idd": idd, "vbb": vbb}
+    return {"time": time, "vlogic": np.full_like(time, 1.2), "strobe": strobe, "coarse": raised,
+            "below": below, "idd": idd, "vbb": vbb}
+
+
+def regulate_figures(tmp_path, pattern, points, coarse=()):
+    columns = regulate_columns(pattern, points, coarse)
+    return measure.regulate(measure.read_table(write_table(tmp_path / "r.dat", columns), measure.BENCHES["regulate"][1]))
+
+
+# first fine 1 at 3.3 us, cycle starts at 5.3, 8.3 and 12.3 us
+PATTERN = [1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0]
+POINTS = [(0, -1.30), (3.0e-6, -1.52), (3.5e-6, -1.58), (5.3e-6, -1.50), (8.5e-6, -1.53), (10e-6, -1.46),
+          (12.3e-6, -1.50), (14e-6, -1.30)]
 
 
 def test_regulate_known_answer(tmp_path):
-    pattern = [0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 0]
-    points = [(0, -1.40), (1.3e-6, -1.62), (4.3e-6, -1.52), (6.3e-6, -1.47), (7.3e-6, -1.49), (8.3e-6, -1.53),
-              (10.0e-6, -1.46), (11.3e-6, -1.50), (13e-6, -1.30)]
-    columns = regulate_columns(pattern, points)
-    figures = measure.regulate(measure.read_table(write_table(tmp_path / "r.dat", columns), measure.BENCHES["regulate"][1]))
+    figures = regulate_figures(tmp_path, PATTERN, POINTS, coarse={0})
+    assert figures["t_regulate"] == pytest.approx(3.3, abs=0.02)
     assert figures["cycles"] == 2
     assert figures["cycle_us"] == pytest.approx(3.5, rel=1e-3)
     assert figures["vbb_max"] == pytest.approx(-1.46, abs=1e-6)
-    assert figures["vbb_min"] == pytest.approx(-1.53, abs=1e-6)
+    assert figures["vbb_min"] == pytest.approx(-1.58, abs=1e-6)
     assert figures["ripple_pp"] == pytest.approx(70.0, rel=1e-4)
     assert figures["idd"] == pytest.approx(1.0, rel=0.02)
-    assert figures["overshoot_min"] == pytest.approx(-1.62, abs=1e-6)
+
+
+def test_regulate_coarse_decisions_do_not_start_regulation(tmp_path):
+    figures = regulate_figures(tmp_path, PATTERN, POINTS, coarse={0})
+    taken_as_fine = regulate_figures(tmp_path, PATTERN, POINTS, coarse=())
+    assert figures["t_regulate"] == pytest.approx(3.3, abs=0.02)
+    assert taken_as_fine["t_regulate"] == pytest.approx(0.3, abs=0.02)
+    assert taken_as_fine["vbb_max"] > figures["vbb_max"]
 
 
 def test_regulate_extremes_in_both_orders(tmp_path):
-    pattern = [1, 0, 1, 0, 1, 0]
-    early_high = [(0, -1.50), (2.3e-6, -1.50), (2.8e-6, -1.44), (3.8e-6, -1.56), (4.3e-6, -1.50), (6e-6, -1.50)]
-    early_low = [(0, -1.50), (2.3e-6, -1.50), (2.8e-6, -1.56), (3.8e-6, -1.44), (4.3e-6, -1.50), (6e-6, -1.50)]
+    pattern = [1, 0, 1, 0, 1, 0, 1, 0]
+    early_high = [(0, -1.50), (2.3e-6, -1.50), (2.8e-6, -1.44), (3.8e-6, -1.56), (4.3e-6, -1.50), (8e-6, -1.50)]
+    early_low = [(0, -1.50), (2.3e-6, -1.50), (2.8e-6, -1.56), (3.8e-6, -1.44), (4.3e-6, -1.50), (8e-6, -1.50)]
     for points in (early_high, early_low):
-        figures = measure.regulate(measure.read_table(write_table(tmp_path / "r.dat", regulate_columns(pattern, points)), measure.BENCHES["regulate"][1]))
+        figures = regulate_figures(tmp_path, pattern, points)
         assert figures["vbb_max"] == pytest.approx(-1.44, abs=1e-6)
         assert figures["vbb_min"] == pytest.approx(-1.56, abs=1e-6)
+        assert figures["ripple_pp"] == pytest.approx(120.0, rel=1e-4)
 
 
-def test_regulate_ignores_pump_down(tmp_path):
-    pattern = [0, 0, 1, 0, 1, 0, 1, 0]
-    points = [(0, -1.40), (2.3e-6, -1.60), (4.2e-6, -1.50), (5e-6, -1.48), (6.2e-6, -1.51), (8e-6, -1.50)]
-    figures = measure.regulate(measure.read_table(write_table(tmp_path / "r.dat", regulate_columns(pattern, points)), measure.BENCHES["regulate"][1]))
-    assert figures["vbb_max"] < -1.47
+def test_regulate_landing_counts_for_the_band_but_not_the_ripple(tmp_path):
+    pattern = [0, 1, 0, 1, 0, 1, 0]
+    points = [(0, -1.40), (1.5e-6, -1.60), (3.3e-6, -1.52), (4.3e-6, -1.48), (5.3e-6, -1.50), (7e-6, -1.50)]
+    figures = regulate_figures(tmp_path, pattern, points)
+    assert figures["vbb_min"] == pytest.approx(-1.60, abs=1e-6)
+    assert figures["ripple_pp"] == pytest.approx(40.0, rel=1e-3)
 
 
-def test_regulate_needs_a_whole_cycle(tmp_path):
-    pattern = [0, 0, 1, 0, 1, 1]
-    columns = regulate_columns(pattern, [(0, -1.40), (6e-6, -1.55)])
+def test_regulate_needs_a_whole_cycle_after_the_landing(tmp_path):
+    pattern = [1, 0, 1, 0, 1, 1]
+    columns = regulate_columns(pattern, [(0, -1.40), (6e-6, -1.55)], coarse={0})
     table = measure.read_table(write_table(tmp_path / "r.dat", columns), measure.BENCHES["regulate"][1])
     with pytest.raises(measure.MeasureError):
         measure.regulate(table)
+
+
+def test_regulate_without_a_fine_one_fails(tmp_path):
+    pattern = [1, 1, 0, 0, 0]
+    columns = regulate_columns(pattern, [(0, -1.40), (5e-6, -1.45)], coarse={0, 1})
+    table = measure.read_table(write_table(tmp_path / "r.dat", columns), measure.BENCHES["regulate"][1])
+    with pytest.raises(measure.MeasureError):
+        measure.regulate(table)
+
+
+# ------------------------------------------------------------------------------
+#  Overshoot
+# ------------------------------------------------------------------------------
+
+def overshoot_columns(pattern, vbb_points, coarse=()):
+    columns = regulate_columns(pattern, vbb_points, coarse)
+    columns["held_clk"] = square(columns["time"], 1e-6, 100e-9, 1.2)
+    del columns["idd"]
+    return columns
+
+
+def overshoot_figures(tmp_path, pattern, points, coarse=()):
+    columns = overshoot_columns(pattern, points, coarse)
+    return measure.overshoot(measure.read_table(write_table(tmp_path / "o.dat", columns), measure.BENCHES["overshoot"][1]))
+
+
+def test_overshoot_known_answer(tmp_path):
+    pattern = [0, 0, 1, 0, 1, 0, 0]
+    points = [(0, 0.0), (1e-6, 0.0), (3.7e-6, -1.62), (5e-6, -1.50), (7e-6, -1.48)]
+    figures = overshoot_figures(tmp_path, pattern, points, coarse={0, 1, 2})
+    assert figures["vbb_lowest"] == pytest.approx(-1.62, abs=1e-6)
+    assert figures["t_pumpdown"] == pytest.approx((1e-6 + 2.7e-6 * 1.35 / 1.62 - (1e-6 + STEP / 2)) * 1e6, rel=5e-3)
+    assert figures["t_regulate"] == pytest.approx(4.3, abs=0.02)
+
+
+def test_overshoot_lowest_in_both_orders(tmp_path):
+    pattern = [1, 0, 1, 0, 1, 0]
+    early = [(0, 0.0), (1e-6, 0.0), (2e-6, -1.60), (3e-6, -1.55), (4e-6, -1.58), (6e-6, -1.50)]
+    late = [(0, 0.0), (1e-6, 0.0), (2e-6, -1.58), (3e-6, -1.55), (4e-6, -1.60), (6e-6, -1.50)]
+    for points in (early, late):
+        assert overshoot_figures(tmp_path, pattern, points, coarse={0})["vbb_lowest"] == pytest.approx(-1.60, abs=1e-6)
+
+
+def test_overshoot_needs_the_landing(tmp_path):
+    pattern = [0, 1, 1, 0]
+    with pytest.raises(measure.MeasureError):
+        overshoot_figures(tmp_path, pattern, [(0, 0.0), (1e-6, 0.0), (3e-6, -1.55), (4e-6, -1.56)], coarse={0, 1, 2, 3})
+
+
+def test_overshoot_needs_the_band(tmp_path):
+    pattern = [0, 1, 0, 1]
+    with pytest.raises(measure.MeasureError):
+        overshoot_figures(tmp_path, pattern, [(0, 0.0), (1e-6, 0.0), (4e-6, -1.30)])
+
+
+# ------------------------------------------------------------------------------
+#  Switch-gate margins
+# ------------------------------------------------------------------------------
+
+def pulse_train(time, rises, falls, low, high):
+    """low, going high at each time in rises and low at the next one in falls, with 0.5 ns edges."""
+    values = np.full_like(time, low)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / 0.5e-9, 0, 1)
+        down = np.clip((time - fall) / 0.5e-9, 0, 1)
+        values = np.maximum(values, low + (high - low) * (up - down))
+    return values
+
+
+def margin_columns(ga_on=4e-9, ga_off=3e-9, gb_on=5e-9, gb_off=2e-9, worse=None):
+    time = np.arange(0, 8e-6, 0.1e-9)
+    starts = np.arange(0, 8e-6, 100e-9)
+    ga_on_each = np.full(starts.size, ga_on)
+    if worse is not None:
+        ga_on_each[worse] = 1e-9
+    return {
+        "time": time,
+        "vdda": np.full_like(time, 1.2),
+        "pw2": np.full_like(time, -2.0),
+        "p": pulse_train(time, starts, starts + 50e-9, 0.0, 1.2),
+        "ga_hv": pulse_train(time, starts + ga_on_each, starts + 50e-9 - ga_off, -2.0, 1.2),
+        "gb_hv": pulse_train(time, starts + 50e-9 + gb_on, starts + 100e-9 - gb_off, -2.0, 1.2),
+    }
+
+
+def margin_figures(tmp_path, columns):
+    return measure.margins(measure.read_table(write_table(tmp_path / "m.dat", columns), measure.BENCHES["margins"][1]))
+
+
+def test_margins_known_answer(tmp_path):
+    figures = margin_figures(tmp_path, margin_columns())
+    assert figures["ga_on_margin"] == pytest.approx(4.0, abs=0.05)
+    assert figures["ga_off_margin"] == pytest.approx(3.0, abs=0.05)
+    assert figures["gb_on_margin"] == pytest.approx(5.0, abs=0.05)
+    assert figures["gb_off_margin"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_margins_take_the_worst_cycle_wherever_it_falls(tmp_path):
+    for cycle in (35, 75):
+        figures = margin_figures(tmp_path, margin_columns(worse=cycle))
+        assert figures["ga_on_margin"] == pytest.approx(1.0, abs=0.05)
+        assert figures["gb_off_margin"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_margins_need_a_switching_gate(tmp_path):
+    columns = margin_columns()
+    columns["gb_hv"] = np.full_like(columns["time"], -2.0)
+    with pytest.raises(measure.MeasureError):
+        margin_figures(tmp_path, columns)
 
 
 # ------------------------------------------------------------------------------

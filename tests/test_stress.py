@@ -42,6 +42,16 @@ def test_includes_are_read_in_with_root(tmp_path):
     assert tran == "tran 1n 5n"
 
 
+def test_stop_lines_are_kept_and_their_nets_saved(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\nxdut a 0 b c pair\n.control\nsave v(a)\nstop when v(timer) > 10\n"
+                                      "tran 1n 5n\nwrdata x.dat v(a)\n.endc\n.end\n")
+    body, tran = stress.stimulus_body(tmp_path / "deck.sp", tmp_path)
+    assert tran == "stop when v(timer) > 10\ntran 1n 5n"
+    deck = stress.write_deck(tmp_path, "header.spice", "netlist.spice", body, tran, ["a", "b"], "cells.spice").read_text()
+    assert deck.index("stop when v(timer) > 10") < deck.index("tran 1n 5n")
+    assert ".save v(a) v(b) v(timer)" in deck
+
+
 def test_stimulus_needs_a_tran_line(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\nxdut a 0 b c pair\n.control\nop\n.endc\n.end\n")
@@ -110,6 +120,78 @@ def test_well_forward_of_nmos_only():
     value, device, _ = stress.worst_well_forward(table, found_devices())
     assert device == "xdut.xsecond.xmt"
     assert value == pytest.approx(3.4)
+
+
+# ------------------------------------------------------------------------------
+#  Substrate n+ and n-wells
+# ------------------------------------------------------------------------------
+
+def well_devices():
+    netlist = (CASES / "stress_wells.spice").read_text()
+    return stress.devices(netlist, "xdut supply 0 input output nwell pwell cell\n")
+
+
+def well_waves(low_dip, thick_dip):
+    time = np.linspace(0, 1e-6, 101)
+    table = {"time": time}
+    for net in ("supply", "input", "output", "nwell", "xdut.pout", "xdut.sunk", "xdut.deep", "pwell"):
+        table[net] = np.full_like(time, 0.6)
+    table["xdut.low"] = np.where(abs(time - 0.3e-6) < 1e-9, low_dip, 0.2)
+    table["xdut.thick"] = np.where(abs(time - 0.7e-6) < 1e-9, thick_dip, 0.2)
+    return table
+
+
+def test_substrate_nodes_follow_the_body():
+    nodes = set(stress.substrate_nplus(well_devices()))
+    assert nodes == {("output", "xdut.xmn"), ("xdut.low", "xdut.xmn"),
+                     ("xdut.thick", "xdut.xmh"), ("0", "xdut.xmh"), ("nwell", "xdut.xmp")}
+
+
+def test_lowest_nplus_known_answer():
+    value, net, device, at = stress.lowest_substrate_nplus(well_waves(-0.42, 0.1), well_devices())
+    assert value == pytest.approx(-0.42)
+    assert (net, device) == ("xdut.low", "xdut.xmn")
+    assert at == pytest.approx(0.3e-6)
+
+
+def test_lowest_nplus_in_both_orders():
+    first = stress.lowest_substrate_nplus(well_waves(-0.3, -0.5), well_devices())
+    second = stress.lowest_substrate_nplus(well_waves(-0.5, -0.3), well_devices())
+    assert first[:3] == (pytest.approx(-0.5), "xdut.thick", "xdut.xmh")
+    assert first[3] == pytest.approx(0.7e-6)
+    assert second[:3] == (pytest.approx(-0.5), "xdut.low", "xdut.xmn")
+    assert second[3] == pytest.approx(0.3e-6)
+
+
+def test_pmos_body_counts_and_its_drain_does_not():
+    table = well_waves(0.1, 0.1)
+    table["xdut.pout"] = np.full_like(table["time"], -1.5)
+    table["nwell"] = np.where(table["time"] > 0.8e-6, -0.05, 0.6)
+    value, net, device, at = stress.lowest_substrate_nplus(table, well_devices())
+    assert (value, net, device) == (pytest.approx(-0.05), "nwell", "xdut.xmp")
+    assert at > 0.8e-6
+
+
+def test_pwell_nmos_is_left_out():
+    table = well_waves(0.1, 0.1)
+    for net in ("xdut.sunk", "xdut.deep", "pwell"):
+        table[net] = np.full_like(table["time"], -2.0)
+    value, net, _, _ = stress.lowest_substrate_nplus(table, well_devices())
+    assert value == pytest.approx(0.0)
+    assert net == "0"
+
+
+def test_missing_waveform_fails():
+    table = well_waves(-0.3, -0.5)
+    del table["xdut.low"]
+    with pytest.raises(stress.StressError):
+        stress.lowest_substrate_nplus(table, well_devices())
+
+
+def test_no_substrate_node_fails():
+    found = [device for device in well_devices() if device[0] == "xdut.xmw"]
+    with pytest.raises(stress.StressError):
+        stress.lowest_substrate_nplus(well_waves(0.1, 0.1), found)
 
 
 # ------------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-#  measure.py   powerup and regulate figures from ngspice tables
+#  measure.py   figures of the whole-circuit benches
 # ------------------------------------------------------------------------------
-"""Figures of the powerup and regulate benches, read from an ngspice wrdata table.
+"""Figures of the powerup, regulate, overshoot and margins benches, read from an
+ngspice wrdata table.
 
 The table is written with `set wr_singlescale` and `set wr_vecnames`: one header
 line of vector names, then one row a time point.  Every figure is printed as
@@ -159,43 +160,143 @@ def powerup(table):
 # ------------------------------------------------------------------------------
 
 def decisions(table):
-    """The comparator decision read at each sampling edge (strobe falling), as 0 or 1."""
+    """Each comparator decision as the controller reads it: the sampling edge
+    (strobe falling), below read there as 0 or 1, and whether the coarse
+    threshold was raised while the comparator decided (coarse high at the
+    middle of the strobe)."""
     threshold = logic_threshold(table)
     time = table["time"]
-    samples = crossings(time, table["strobe"], threshold, rising=False)
-    values = [int(np.interp(at, time, table["below"]) > threshold) for at in samples]
-    return samples, values
+    rises = crossings(time, table["strobe"], threshold, rising=True)
+    falls = crossings(time, table["strobe"], threshold, rising=False)
+    found = []
+    for fall in falls:
+        earlier = [rise for rise in rises if rise < fall]
+        if not earlier:
+            continue
+        middle = 0.5 * (earlier[-1] + fall)
+        found.append((fall,
+                      int(np.interp(fall, time, table["below"]) > threshold),
+                      bool(np.interp(middle, time, table["coarse"]) > threshold)))
+    return found
 
 
 def regulate(table):
     time, vbb = table["time"], table["vbb"]
-    samples, values = decisions(table)
 
-    # A limit cycle starts at each below = 1 that follows a below = 0. The first
-    # below = 1 ends the continuous pump-down, and the cycle it opens holds the
-    # recovery from that overshoot, so whole cycles are counted from the next start.
-    if 1 not in values:
-        raise MeasureError("below never reads 1")
-    first = values.index(1)
-    starts = [samples[index] for index in range(first + 1, len(values))
-              if values[index] == 1 and values[index - 1] == 0]
+    # Regulation starts at the first below = 1 at the set point (a decision
+    # without the coarse threshold), and a limit cycle starts at each later
+    # below = 1 that follows a below = 0. The band edges are taken from that
+    # first 1 to the last cycle start, the landing from the preset included.
+    # Ripple and supply current are taken over the whole cycles after the
+    # one that the landing opens.
+    fine = [(at, value) for at, value, coarse in decisions(table) if not coarse]
+    ones = [index for index, (_, value) in enumerate(fine) if value == 1]
+    if not ones:
+        raise MeasureError("below never reads 1 at the set point")
+    first = ones[0]
+    starts = [fine[index][0] for index in range(first + 1, len(fine))
+              if fine[index][1] == 1 and fine[index - 1][1] == 0]
     if len(starts) < 2:
-        raise MeasureError(f"{len(starts)} limit-cycle starts after the first below = 1; at least two are needed for one whole cycle")
-    window = (time >= starts[0]) & (time <= starts[-1])
-    if np.count_nonzero(window) < 2:
-        raise MeasureError("too few points inside the limit cycles")
+        raise MeasureError(f"{len(starts)} limit-cycle starts after the first below = 1 at the set point;"
+                           " two are needed for one whole cycle after the landing")
 
-    span = time[window][-1] - time[window][0]
-    idd = np.trapezoid(table["idd"][window], time[window]) / span
-    highest, lowest = float(np.max(vbb[window])), float(np.min(vbb[window]))
+    def span(begin, end):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("too few points inside the limit cycles")
+        return inside
+
+    band = span(fine[first][0], starts[-1])
+    steady = span(starts[0], starts[-1])
+    idd = np.trapezoid(table["idd"][steady], time[steady]) / (time[steady][-1] - time[steady][0])
+    ripple = float(np.max(vbb[steady]) - np.min(vbb[steady]))
     return {
-        "vbb_max": highest,
-        "vbb_min": lowest,
-        "ripple_pp": (highest - lowest) * 1e3,
+        "vbb_max": float(np.max(vbb[band])),
+        "vbb_min": float(np.min(vbb[band])),
+        "ripple_pp": ripple * 1e3,
         "idd": idd * 1e6,
         "cycles": len(starts) - 1,
         "cycle_us": (starts[-1] - starts[0]) / (len(starts) - 1) * 1e6,
-        "overshoot_min": float(np.min(vbb[time >= samples[first]])),
+        "t_regulate": fine[first][0] * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+#  Pump-down overshoot
+# ------------------------------------------------------------------------------
+
+def overshoot(table):
+    """Lowest VBB from the pump-down to the end of the run, which must hold the
+    first below = 1 at the set point."""
+    time, vbb = table["time"], table["vbb"]
+    edges = crossings(time, table["held_clk"], logic_threshold(table), rising=True)
+    if not edges:
+        raise MeasureError("held_clk never rises")
+    entered = first_at_or_below(time, vbb, BAND_HIGH, edges[0])
+    if entered is None:
+        raise MeasureError(f"VBB never reaches {BAND_HIGH} V (lowest {vbb.min():.3f} V)")
+    fine = [at for at, value, coarse in decisions(table) if value == 1 and not coarse]
+    if not fine:
+        raise MeasureError("below never reads 1 at the set point, so the landing is not over")
+    return {
+        "t_pumpdown": (entered - edges[0]) * 1e6,
+        "vbb_lowest": float(np.min(vbb[time >= entered])),
+        "t_regulate": fine[0] * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+#  Stage-2 switch-gate margins
+# ------------------------------------------------------------------------------
+
+MARGIN_WINDOW = 5e-6
+
+
+def margins(table):
+    """Each stage-2 switch gate inside its plate phase, over the last pump
+    clocks of the run: ga_hv on after p rises and off before p falls, gb_hv on
+    after p falls and off before p rises. A gate crosses the middle of its own
+    swing from pw2 to vdda, a plate the middle of vdda. Negative means late."""
+    time = table["time"]
+    if time[-1] - time[0] < MARGIN_WINDOW:
+        raise MeasureError("the run is shorter than the margin window")
+    late = time >= time[-1] - MARGIN_WINDOW
+    half = 0.5 * float(np.max(table["vdda"]))
+
+    def edges(name, level, rising):
+        return np.array(crossings(time[late], table[name][late], level, rising))
+
+    p_rise, p_fall = edges("p", half, True), edges("p", half, False)
+    if p_rise.size < 2 or p_fall.size < 2:
+        raise MeasureError("p switches fewer than twice in the margin window")
+    found = {}
+    for gate in ("ga_hv", "gb_hv"):
+        level = 0.5 * (half * 2 + float(np.mean(table["pw2"][late])))
+        found[gate] = (edges(gate, level, True), edges(gate, level, False))
+        if found[gate][0].size < 2 or found[gate][1].size < 2:
+            raise MeasureError(f"{gate} switches fewer than twice in the margin window")
+
+    def after(gate_edges, plate_edges):
+        """Shortest time from each gate edge back to the latest plate edge before it."""
+        gaps = [edge - plate_edges[plate_edges < edge][-1] for edge in gate_edges if np.any(plate_edges < edge)]
+        if not gaps:
+            raise MeasureError("no gate edge follows a plate edge")
+        return min(gaps)
+
+    def before(gate_edges, plate_edges):
+        """Shortest time from each gate edge on to the next plate edge."""
+        gaps = [plate_edges[plate_edges > edge][0] - edge for edge in gate_edges if np.any(plate_edges > edge)]
+        if not gaps:
+            raise MeasureError("no plate edge follows a gate edge")
+        return min(gaps)
+
+    ga_rise, ga_fall = found["ga_hv"]
+    gb_rise, gb_fall = found["gb_hv"]
+    return {
+        "ga_on_margin": after(ga_rise, p_rise) * 1e9,
+        "ga_off_margin": before(ga_fall, p_fall) * 1e9,
+        "gb_on_margin": after(gb_rise, p_fall) * 1e9,
+        "gb_off_margin": before(gb_fall, p_rise) * 1e9,
     }
 
 
@@ -205,13 +306,15 @@ def regulate(table):
 
 BENCHES = {
     "powerup": (powerup, ["time", "vbb", "pump_clk", "vbb_ok", "vlogic"]),
-    "regulate": (regulate, ["time", "vbb", "strobe", "below", "idd", "vlogic"]),
+    "regulate": (regulate, ["time", "vbb", "strobe", "coarse", "below", "idd", "vlogic"]),
+    "overshoot": (overshoot, ["time", "vbb", "held_clk", "strobe", "coarse", "below", "vlogic"]),
+    "margins": (margins, ["time", "vdda", "p", "ga_hv", "gb_hv", "pw2"]),
 }
 
 
 def main(arguments):
     if len(arguments) != 2 or arguments[0] not in BENCHES:
-        print("usage: measure.py powerup|regulate TABLE", file=sys.stderr)
+        print(f"usage: measure.py {'|'.join(BENCHES)} TABLE", file=sys.stderr)
         return 2
     function, columns = BENCHES[arguments[0]]
     try:

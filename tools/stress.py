@@ -10,8 +10,11 @@ across any pair of terminals of any 1.8 V MOSFET, start-up and regulation alike.
 The circuit is $SIGNOFF_NETLIST (the leaf blocks) with the structural levels
 that the stimulus deck includes; the kit models come from $SIGNOFF_HEADER.  The
 stimulus deck's own .control block is replaced by one that saves every device
-terminal.  Prints max_pair (V) and max_well_forward (V, the most that any
-NMOS body rises above its source or drain); the log names the device and pair.
+terminal.  Prints max_pair (V), max_well_forward (V, the most that any
+NMOS body rises above its source or drain) and min_substrate_nplus (V, the
+lowest voltage of any n+ diffusion in the substrate, which is the drain or
+source of an NMOS with its body at ground, or of any n-well, which is the
+body of a PMOS); the log names the device, the node or pair and the time.
 """
 
 import itertools
@@ -28,6 +31,7 @@ import measure  # noqa: E402
 
 THIN_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.I)
 ANY_NMOS = re.compile(r"^sky130_fd_pr__nfet_", re.I)
+ANY_PMOS = re.compile(r"^sky130_fd_pr__pfet_", re.I)
 ANY_MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_", re.I)
 TERMINALS = ("d", "g", "s", "b")
 GROUND = {"0", "gnd!"}
@@ -155,7 +159,11 @@ def devices(netlist_text, stimulus_text):
 # ------------------------------------------------------------------------------
 
 def wave(table, net):
-    return table[net] if net != "0" else np.zeros_like(table["time"])
+    if net == "0":
+        return np.zeros_like(table["time"])
+    if net not in table:
+        raise StressError(f"no waveform for net {net}")
+    return table[net]
 
 
 def worst_pair(table, found):
@@ -189,6 +197,36 @@ def worst_well_forward(table, found):
     return best
 
 
+def substrate_nplus(found):
+    """(net, device) for every n+ diffusion in the substrate and every n-well.
+
+    The n+ nodes are the drain and source of each NMOS whose body is ground,
+    of any model; an NMOS with any other body sits in its own p-well.  The
+    n-wells are the bodies of the PMOS.
+    """
+    nodes = []
+    for device, model, nets in found:
+        drain, _, source, body = nets
+        if ANY_NMOS.match(model) and body == "0":
+            nodes += [(drain, device), (source, device)]
+        elif ANY_PMOS.match(model):
+            nodes.append((body, device))
+    return nodes
+
+
+def lowest_substrate_nplus(table, found):
+    """Lowest voltage over time of any substrate n+ node or n-well, as (value, net, device, time)."""
+    best = None
+    for net, device in substrate_nplus(found):
+        values = wave(table, net)
+        index = int(np.argmin(values))
+        if best is None or values[index] < best[0]:
+            best = (float(values[index]), net, device, float(table["time"][index]))
+    if best is None:
+        raise StressError("no n+ diffusion in the substrate and no n-well in the circuit")
+    return best
+
+
 # ------------------------------------------------------------------------------
 #  Deck
 # ------------------------------------------------------------------------------
@@ -212,8 +250,10 @@ def read_inlined(path, root, parents=()):
 
 
 def stimulus_body(path, root):
-    """The stimulus deck less its title, .control block and .end, with the project's includes read in."""
-    body, control, tran = [], False, None
+    """The stimulus deck less its title, .control block and .end, with the
+    project's includes read in; also its first tran line and any stop lines,
+    which end the run where the deck's own run ends."""
+    body, control, tran, stops = [], False, None, []
     for line in read_inlined(path, root)[1:]:
         word = line.strip().split()[0].lower() if line.strip() else ""
         if word == ".control":
@@ -223,17 +263,20 @@ def stimulus_body(path, root):
         elif control:
             if word == "tran" and tran is None:
                 tran = line.strip()
+            elif word == "stop":
+                stops.append(line.strip())
         elif word == ".end":
             break
         else:
             body.append(line)
     if tran is None:
         raise StressError(f"{path}: no tran line in its .control block")
-    return "\n".join(body), tran
+    return "\n".join(body), "\n".join([*stops, tran])
 
 
 def write_deck(folder, header, netlist, body, tran, nets, kit_cells):
-    saved = " ".join(f"v({net})" for net in nets)
+    stop_nets = [net for net in re.findall(r"v\(([^)]+)\)", tran) if net not in nets]
+    saved = " ".join(f"v({net})" for net in [*nets, *stop_nets])
     parameters = "".join(f".param {name[len('SIGNOFF_'):].lower()}={value}\n"
                          for name, value in sorted(os.environ.items())
                          if name.startswith("SIGNOFF_") and re.fullmatch(r"-?[\d.]+(e-?\d+)?", value))
@@ -277,6 +320,7 @@ def main(arguments):
         waves = {"time": table["time"], **{net: table[column] for net, column in names.items()}}
         value, device, pair, at = worst_pair(waves, found)
         forward = worst_well_forward(waves, found)
+        substrate = lowest_substrate_nplus(waves, found)
     except (StressError, measure.MeasureError, OSError) as error:
         print(f"stress.py: {error}", file=sys.stderr)
         return 1
@@ -285,7 +329,10 @@ def main(arguments):
     if forward is not None:
         print(f"stress: largest body forward bias {forward[0]:.3f} V at {forward[1]}, {forward[2] * 1e6:.3f} us")
         print(f"max_well_forward = {forward[0]:.6g}")
+    print(f"stress: lowest substrate n+ or n-well {substrate[0]:.3f} V on {substrate[1]} at {substrate[2]}, "
+          f"{substrate[3] * 1e6:.3f} us")
     print(f"max_pair = {value:.6g}")
+    print(f"min_substrate_nplus = {substrate[0]:.6g}")
     return 0
 
 

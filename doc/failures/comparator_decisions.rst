@@ -2,10 +2,10 @@ Comparator decisions and kickback
 =================================
 
 The comparator is a PMOS-input StrongARM whose second input sees a replica
-of the tap's source. Sections 1 to 7 record versions of the netlist and its
-testbenches that failed, and section 8 a fault that is still open. All
-figures are from the schematic, in the comparator_trip and
-comparator_undecided testbenches unless stated otherwise.
+of the tap's source. Sections 1 to 8 record versions of the netlist and its
+testbenches that failed. All figures are from the schematic, in the
+comparator_trip and comparator_undecided testbenches unless stated
+otherwise.
 
 1. Skewed latch inputs
 ----------------------
@@ -192,8 +192,10 @@ charge through the drains, and each side node holds only about 10 fF.
 8.3 Fix
 ~~~~~~~
 
-None yet. Two changes removed the dip and were dropped, because the dip
-lengthens the integration that sets the offset.
+The side resets are now released at the end of the clear pulse, as
+described in the note Comparator side release. Two earlier changes removed
+the dip and were dropped, because the dip lengthens the integration that
+sets the offset.
 
 - Reset gates released two inverters after the tail: -33 mV at ff_hot, but
   an offset sigma of 5.2 mV at tt (16 samples) and 8.8 mV at ff_hot (eight
