@@ -2,29 +2,52 @@
 #  Makefile   kabnegbiaspump build, simulation and sign-off
 # ------------------------------------------------------------------------------
 
-CORNER  ?= tt
-VDD     ?= 1.2
-TEMP    ?= 27
-ILOAD   ?= 100e-9
-PYTHON  ?= /usr/bin/python3
-CONFIG  := signoff/kabnegbiaspump.toml
-SIMDIR  := build/signoff/kabnegbiaspump.sim.powerup/spec/powerup
+CORNER   ?= tt
+ILOAD    ?= 100e-9
+PYTHON   ?= /usr/bin/python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# Settings given on the command line are exported to every recipe. TEMP would
+# reach iverilog, which takes it as its temporary folder, so none of them is.
+unexport CORNER VDD TEMP ILOAD OFFSET
+
+# A process name runs at its corner of the specification, with that corner's
+# passives, and VDD or TEMP replace the corner's own where they are given.
+RUN_CORNER := $(or $(filter tt ss_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
+RUN_AT     := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at iload=$(ILOAD)
+
+CONFIG   := signoff/kabnegbiaspump.toml
+CORE     := signoff/pump_core.toml
+SIMDIR   := build/signoff/kabnegbiaspump.sim.powerup/spec/powerup
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 COSIM       := build/rtl/burst_ctrl_cosim.vvp
+CORE_GDS    := build/layout/pump_core.gds
+EXTRACTED   := build/extracted/pump_core.spice
+LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2.tcl layout/pump_core.tcl
 
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
-           comparator_trip comparator_undecided
+           comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all rtl sim blocks unit test clean
+.PHONY: all tools rtl gds layout extract sim blocks crossings npn noise unit test clean
 
-all: rtl
+all: rtl gds
+
+# ------------------------------------------------------------------------------
+#  Tools
+# ------------------------------------------------------------------------------
+
+tools:
+	@tools/require.sh $(PYTHON)
 
 # ------------------------------------------------------------------------------
 #  Controller for co-simulation
 # ------------------------------------------------------------------------------
 
-rtl: $(COSIM)
+rtl: tools $(COSIM)
 
 $(COSIM): rtl/burst_ctrl.sv rtl/burst_ctrl_cosim.sv
 	mkdir -p $(dir $@)
@@ -33,27 +56,86 @@ $(COSIM): rtl/burst_ctrl.sv rtl/burst_ctrl_cosim.sv
 	    rtl/burst_ctrl.sv rtl/burst_ctrl_cosim.sv
 
 # ------------------------------------------------------------------------------
+#  Pump core layout
+# ------------------------------------------------------------------------------
+
+gds: $(CORE_GDS)
+
+# Each script draws one cell; the core script reads the three sub-cells.
+$(CORE_GDS): $(LAYOUTS)
+	mkdir -p build/layout
+	$(MAGIC) layout/clock_driver.tcl </dev/null
+	$(MAGIC) layout/pump_stage1.tcl </dev/null
+	$(MAGIC) layout/pump_stage2.tcl </dev/null
+	$(MAGIC) layout/pump_core.tcl </dev/null
+
+layout: tools $(CORE_GDS)
+	signoff run $(CORE) --only drc,lvs,pex
+	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) pump_core doc/pump_core_layout.png
+
+# The whole-circuit benches simulate this extraction, which keeps the
+# schematic's net names for probes; it fails unless LVS matches.
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(CORE_GDS) netlist/pump_core.spice netlist/clock_driver.spice netlist/pump_stage1.spice netlist/pump_stage2.spice
+	signoff extract $(CORE) pump_core
+
+# ------------------------------------------------------------------------------
 #  Whole circuit at one corner
 # ------------------------------------------------------------------------------
 
-sim: rtl
-	signoff sim $(CONFIG) powerup --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at iload=$(ILOAD)
-	$(PYTHON) tools/plot.py $(SIMDIR)/$(CORNER)_*/powerup.dat build/powerup_$(CORNER).png \
-	    "powerup, $(CORNER), $(VDD) V, $(TEMP) C, $(ILOAD) A load (schematic)"
+sim: rtl extract
+	@test -n "$(RUN_CORNER)" || { echo "CORNER=$(CORNER): use tt, ss, ff, ss_cold or ff_hot"; exit 2; }
+	signoff sim $(CONFIG) powerup --corner $(RUN_CORNER) $(RUN_AT) --samples 0
+	$(PYTHON) tools/plot.py $(SIMDIR)/$(RUN_CORNER)_*/powerup.dat build/powerup_$(CORNER).png \
+	    "powerup, $(RUN_CORNER)$(if $(VDD), $(VDD) V)$(if $(TEMP), $(TEMP) C), $(ILOAD) A load, extracted core"
 
-# Block benches at the three corners, for design; signoff run leaves them out
-blocks:
-	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ff_hot
+# ------------------------------------------------------------------------------
+#  Block benches and crossings, on the schematic, outside sign-off
+# ------------------------------------------------------------------------------
+
+BLOCK_CONFIG := benches/blocks.toml
+WHOLE        := benches/whole.toml
+CROSS_FLAGS  := --schematic --samples 0 -j 2
+CROSS_FIVE   := ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives
+
+blocks: rtl
+	signoff sim $(BLOCK_CONFIG) $(BLOCKS) --corner tt,ss_cold,ff_hot --schematic --samples 0
+
+crossings: rtl extract
+	signoff sim $(BLOCK_CONFIG) clock_driver --corner $(CROSS_FIVE),sf,fs $(CROSS_FLAGS) --out build/crossings/clock_driver
+	signoff sim $(BLOCK_CONFIG) stage1 --corner $(CROSS_FIVE),sf,fs $(CROSS_FLAGS) --out build/crossings/stage1
+	signoff sim $(BLOCK_CONFIG) level_shifter stage2_out --corner $(CROSS_FIVE) $(CROSS_FLAGS) --out build/crossings/stage2
+	signoff sim $(BLOCK_CONFIG) stage2_startup --corner sf,fs $(CROSS_FLAGS) --out build/crossings/stage2_startup
+	signoff sim $(BLOCK_CONFIG) divider_step --corner $(CROSS_FIVE) $(CROSS_FLAGS) --out build/crossings/divider_step
+	signoff sim $(BLOCK_CONFIG) comparator_undecided comparator_trip --corner $(CROSS_FIVE) $(CROSS_FLAGS) --out build/crossings/comparator
+	signoff sim $(BLOCK_CONFIG) level_shifter_long --corner ss_cold,ss_cold_high_vdd $(CROSS_FLAGS) --out build/crossings/level_shifter_long
+	signoff sim $(BLOCK_CONFIG) core --corner sf,fs,tt $(CROSS_FLAGS) --out build/crossings/core
+	signoff sim $(WHOLE) powerup stress --corner ss_hot_high_vdd,ss_cold_high_vdd --at iload=0,300e-9 --samples 0 -j 2 --out build/crossings/whole
+	signoff sim $(WHOLE) powerup --corner ss_cold --samples 8 -j 2 --out build/crossings/startup_mismatch
+	signoff sim $(WHOLE) margins --corner ss_cold --samples 0 --out build/crossings/margins
+
+# Deep-n-well NPNs at start-up, on the schematic (Magic does not extract them)
+npn: rtl
+	signoff sim $(WHOLE) npn --corner tt,ss_cold,ff_hot --schematic --at iload=0,300e-9 --samples 0 --out build/npn
+
+# Comparator noise estimate, and regulation at ff_hot with 300 nA and a random
+# offset for each decision at twice the estimate (OFFSET, V rms)
+OFFSET ?= 0.98e-3
+noise: rtl extract
+	signoff sim $(BLOCK_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --schematic --samples 0 --out build/noise/estimate
+	signoff sim $(WHOLE) regulate_offset --corner ff_hot --at iload=300e-9 --at offset_rms=$(OFFSET) --samples 0 --out build/noise/regulate
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: tools
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
-	signoff run $(CONFIG)
+# Both configurations run, and the target fails if either does.
+test: rtl extract unit
+	status=0; signoff run $(CORE) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,31 @@
+margins: stage-2 switch gates against the plates during pump-down
+* ------------------------------------------------------------------------------
+*  margins.sp   ga_hv and gb_hv nesting inside p and pb, real path
+* ------------------------------------------------------------------------------
+
+.include ../netlist/kabnegbiaspump.spice
+.include controller.spice
+.include stimulus.spice
+
+.param iload      = 0
+.param tramp      = 1u
+.param trelease   = 2u
+.param vref_start = 0
+
+xdut vdda 0 vref vbb pump_clk strobe coarse below kabnegbiaspump
+
+* Inner nets are named as in the schematic, which signoff maps onto the
+* extracted core. The run ends in pump-down, while the clock runs eight
+* periods in ten.
+.control
+save v(vdda) v(xdut.xcore.p) v(xdut.xcore.xstage2.ga_hv) v(xdut.xcore.xstage2.gb_hv) v(xdut.xcore.xstage2.pw2)
+tran 0.2n 10u
+let p = v(xdut.xcore.p)
+let ga_hv = v(xdut.xcore.xstage2.ga_hv)
+let gb_hv = v(xdut.xcore.xstage2.gb_hv)
+let pw2 = v(xdut.xcore.xstage2.pw2)
+set wr_singlescale
+set wr_vecnames
+wrdata margins.dat v(vdda) p ga_hv gb_hv pw2
+.endc
+.end

@@ -1,0 +1,34 @@
+regulate_offset: regulation with a random comparator offset for each decision
+* ------------------------------------------------------------------------------
+*  regulate_offset.sp   ripple against comparator noise
+* ------------------------------------------------------------------------------
+
+* ngspice devices are silent in transient, so the comparator's noise enters
+* as a Gaussian offset at the tap that changes between decisions, with the rms
+* of offset_rms. trrandom repeats with the run's seed.
+
+.include controller.spice
+.include stimulus.spice
+
+.param iload      = 300n
+.param tramp      = 0.5u
+.param trelease   = 1u
+.param vref_start = 0.75
+.param offset_rms = 1m
+
+* the analog top, with the offset between the tap and the comparator
+xcore       vdda 0 pump_clk vneg1 vbb pump_core
+xdivider    vref tap vbb 0 divider
+voffset     tap_seen tap dc 0 trrandom(2 1u 0.6u {offset_rms} 0)
+xcomparator vdda 0 strobe coarse tap_seen below comparator
+.ic v(vbb)=-1.40
+
+.control
+save v(vbb) v(strobe) v(coarse) v(below) v(vlogic) i(vvdda)
+tran 10n 70u
+let idd = -i(vvdda)
+set wr_singlescale
+set wr_vecnames
+wrdata regulate.dat v(vbb) v(strobe) v(coarse) v(below) v(vlogic) idd
+.endc
+.end
