@@ -10,7 +10,9 @@ core: pump core alone, clocked continuously from power-up
 
 * The kit's poly resistor model can overflow in the first Newton steps of the
 * operating point, so the operating point goes straight to gmin stepping.
-.options noopiter
+* Gear integration, as in the whole-circuit benches, keeps the delay chain of
+* the extracted clock driver out of a false state.
+.options noopiter method=gear
 
 * ------------------------------------------------------------------------------
 *  Supply, clock and load

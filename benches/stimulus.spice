@@ -7,8 +7,11 @@
 
 * The kit's poly resistor model can overflow in the first Newton steps of the
 * operating point (seen in a mismatch sample at ss_cold), so the operating
-* point goes straight to gmin stepping.
-.options noopiter
+* point goes straight to gmin stepping. With trapezoidal integration the
+* extracted clock driver once jumped, in a quiet stretch of its delay chain,
+* to a false state with its drive node at 3.6 V, and stayed there; Gear
+* integration did not.
+.options noopiter method=gear
 
 * supplies; the controller has its own so that idd is the analog current alone
 vvdda   vdda   0 pwl(0 0 {tramp} {vdd})
