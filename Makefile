@@ -4,6 +4,7 @@
 
 CORNER   ?= tt
 ILOAD    ?= 100e-9
+OFFSET   ?= 0.99e-3
 PYTHON   ?= /usr/bin/python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
@@ -121,7 +122,6 @@ npn: rtl
 
 # Comparator noise estimate, and regulation at ff_hot with 300 nA and a random
 # offset for each decision at twice the estimate (OFFSET, V rms)
-OFFSET ?= 0.98e-3
 noise: rtl extract
 	signoff sim $(BLOCK_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --schematic --samples 0 --out build/noise/estimate
 	signoff sim $(WHOLE) regulate_offset --corner ff_hot --at iload=300e-9 --at offset_rms=$(OFFSET) --samples 0 --out build/noise/regulate

@@ -15,9 +15,11 @@ powerup: whole circuit from a supply ramp to regulation
 xdut vdda 0 vref vbb pump_clk strobe coarse below kabnegbiaspump
 
 * The run stops 10 us after vbb_ok rises, which gives the measure its settled
-* window. The timer charges at 1 V/us while vbb_ok is high.
+* window. The timer charges at 1 V/us while vbb_ok is high; its resistor only
+* gives the operating point a path (1 ms time constant).
 btimer 0 ok_timer i = v(vbb_ok) > {vdd/2} ? 1u : 0
 ctimer ok_timer 0 1p
+rtimer ok_timer 0 1G
 
 .control
 save v(vbb) v(pump_clk) v(vbb_ok) v(vlogic) v(strobe) v(coarse) v(below) v(xdut.vneg1) v(ok_timer)

@@ -200,19 +200,29 @@ proc inverter {prefix lane s x wn wp {l 0.15}} {
     drain $lane $s [expr {$x+$sd}] $wn $wp
 }
 
-# Poly resistor of n horizontal segments in series, row 0 nearest the axis.
-# The ends are the left head of row 0 and the right head of row n-1.
+# Poly resistor drawn as the generator's snake of n horizontal rows, row 0
+# nearest the axis, so that it extracts as one device. The ends are the left
+# head of row 0 and the right head of row n-1. A snake row is drawn 1.2 um
+# shorter than a straight segment of the same span, so length is the span's
+# straight length. The extracted length is n (length - 1.2) + 1.72 um.
 proc resistor {name lane s x d n length} {
-    device $name res_xhigh_po_0p35 $x $s $d 1 l $length nx $n
+    device $name res_xhigh_po_0p35 $x $s $d 1 l [expr {$length-1.2}] nx $n snake 1
+    select cell $name
+    upsidedown
+    select clear
     set body [expr {($length-0.16)/2.0}]
-    for {set i 0} {$i < $n-1} {incr i} {
-        set d1 [expr {$d+($i-($n-1)/2.0)*0.83-0.125}]
-        set d2 [expr {$d1+0.83+0.25}]
-        if {$i % 2 == 0} {
-            hrect metal1 $s [expr {$x+$body+1.58}] $d1 [expr {$x+$body+2.13}] $d2
-        } else {
-            hrect metal1 $s [expr {$x-$body-2.13}] $d1 [expr {$x-$body-1.58}] $d2
-        }
+
+    # The snake's two end heads carry no contact up to metal1, so each gets
+    # the one that a straight segment's head has.
+    set half_l [expr {$length/2.0}]
+    foreach {row side} [list 0 -1 [expr {$n-1}] 1] {
+        set dc [expr {$d+($row-($n-1)/2.0)*0.83}]
+        set inner [expr {$x+$side*($half_l-0.05)}]
+        set outer [expr {$x+$side*($half_l+2.05)}]
+        hrect metal1 $s [expr {min($inner,$outer)}] [expr {$dc-0.125}] [expr {max($inner,$outer)}] [expr {$dc+0.125}]
+        set inner [expr {$x+$side*($half_l+0.005)}]
+        set outer [expr {$x+$side*($half_l+1.99)}]
+        hrect viali $s [expr {min($inner,$outer)}] [expr {$dc-0.095}] [expr {max($inner,$outer)}] [expr {$dc+0.095}]
     }
     set ring [ring_d $lane n]
     set half [expr {$body+2.725}]

@@ -28,7 +28,7 @@ xpd_drv_n   pd_drive   clk_buf    gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
 xpd_drv_p   pd_drive   clk_buf    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xpd_res     pd_drive   pd_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=50   $ 370 kohm, plate delay
+xpd_res     pd_drive   pd_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=45.72   $ 340 kohm, plate delay, one snake of five rows
 xpd_cap     pd_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, plate delay
 xpd_rcv_n   pd_slow    pd_rc      gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, least crowbar on the slow ramp
@@ -107,7 +107,7 @@ xda_drv_n   da_drive   ga         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
 xda_drv_p   da_drive   ga         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xda_res     da_drive   da_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=185  $ 1.37 Mohm, ga off to gb on
+xda_res     da_drive   da_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=180.72 $ 1.34 Mohm, ga off to gb on, one snake of five rows
 xda_cap     da_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, ga off to gb on
 * Only the late edge of each hold signal is timed. The reset device empties
 * the RC node while its phase is high, so every cycle starts from ground.
@@ -142,7 +142,7 @@ xdb_drv_n   db_drive   gb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
 xdb_drv_p   db_drive   gb         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xdb_res     db_drive   db_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=185  $ 1.37 Mohm, gb off to ga on
+xdb_res     db_drive   db_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=180.72 $ 1.34 Mohm, gb off to ga on, one snake of five rows
 xdb_cap     db_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, gb off to ga on
 xdb_reset   db_rc      gb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, empties the RC node within 1 ns

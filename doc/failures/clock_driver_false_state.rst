@@ -29,12 +29,14 @@ tolerance of 2e-4, or with 1 ns maximum steps kept every delay node between
 3. Fix
 ------
 
-The whole-circuit testbenches and the core testbench use Gear integration,
-which costs about the same time as the trapezoidal rule here. With it the
-overshoot testbench gave figures at all eight positions of the crossing at
-ff_hot, and regulate at ff_hot with no load and at tt with 300 nA regulated
-(extracted core). The clock is a pulse source again, whose breakpoints keep
-the step short at every clock edge. A single snake resistor per delay would
-remove the segments from the extracted netlist, but the generator's snake
-is 0.9 um longer than the straight segments and did not fit the drawn row
-without further changes.
+Each delay resistor is now drawn as the generator's snake of five rows, so
+the extracted driver holds one device for each, as the schematic does. A
+snake row is 1.2 um shorter than a straight segment of the same span, so the
+drawn rows did not move, and the resistors became 180.72 um (1.34 Mohm) and
+45.72 um (340 kohm) long, 2.3 % and 8.6 % below the first values. The
+whole-circuit testbenches and the core testbench also use Gear integration,
+which cost about the same time as the trapezoidal rule here. With Gear alone
+the jump still came once in the first clean-clone sign-off run, in the stress
+run at tt with 300 nA (db_drive at -2.3 V from 14.5 us, and 262 V reported
+across a 1.8 V device). The clock is a pulse source again, whose breakpoints
+keep the step short at every clock edge.
