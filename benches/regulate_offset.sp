@@ -19,9 +19,10 @@ regulate_offset: regulation with a random comparator offset for each decision
 * the analog top, with the offset between the tap and the comparator
 xcore       vdda 0 pump_clk vneg1 vbb pump_core
 xdivider    vref tap vbb 0 divider
-* The random source steps at once between decisions, which stopped the solver
-* there, so its value reaches the tap through an RC of 1 ns.
-voffset     offset_raw 0 dc 0 trrandom(2 1u 0.6u {offset_rms} 0)
+* The random source steps between decisions, 25 ns away from any clock edge,
+* because a step on a clock breakpoint stopped the solver. Its value reaches
+* the tap through an RC of 1 ns.
+voffset     offset_raw 0 dc 0 trrandom(2 1u 0.625u {offset_rms} 0)
 roffset     offset_raw offset 1k
 coffset     offset 0 1p
 eoffset     tap_seen tap offset 0 1

@@ -8,13 +8,13 @@ is also run once, outside CI, at the crossings of those ranges that the
 pairing leaves out: slow transistors at the high supply, fast transistors at
 the low supply, typical transistors against both passive corners, and the
 skew corners for the plate phases that stage 1 and the well pump depend on.
-Every figure below is from the schematic (``--schematic``), with the leaf
-netlists as they stood after commit fab0ea0, changes not yet committed then
-included. In those netlists clock_driver, pump_stage1 and pump_stage2 no
-longer carry their wire estimates, which the extraction of the drawn core
-now supplies, so the pump figures here lack that load. The comparator
-netlist was being changed at the time (58 lines against fab0ea0, 39 added
-and 19 removed), and its runs were made last.
+Every block figure below is from the schematic (``--schematic``), with the
+leaf netlists of commit 78318e3 as ``make crossings`` runs them. In those
+netlists clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
+which the extraction of the drawn core supplies to the whole-circuit
+benches, so the pump figures of sections 3 to 5 are those of a lighter
+circuit than the layout. The whole-circuit runs of section 6 simulate the
+extracted core, with the divider and the comparator as schematics.
 
 1. Crossings
 ------------
@@ -41,9 +41,10 @@ the long level-shifter run and for reference.
 ---------------------------
 
 The shortest testbench of each block was taken by the user CPU time of one
-``signoff sim`` run at tt_low_passives. Where two testbenches of a block came
-within about 5 % of each other, both were run. stage2_startup was run at sf
-and fs as well, because it is the testbench of the well pump.
+``signoff sim`` run at tt_low_passives, on the netlists of commit fab0ea0.
+Where two testbenches of a block came within about 5 % of each other, both
+are run. stage2_startup is run at sf and fs as well, because it is the
+testbench of the well pump.
 
 ============  =======================  ========  ================================
 Block         Testbench                CPU time  Crossings run
@@ -58,25 +59,12 @@ comparator    comparator_undecided     44.3 s    the first five
 comparator    comparator_trip          46.4 s    the first five
 ============  =======================  ========  ================================
 
-The commands below made every figure of this document, from the project's
-root. The option -j sets only how many runs go in parallel. The long
-level-shifter run takes about 12 CPU-min at each corner, and powerup needs
-the co-simulated controller from ``make rtl``.
-
-.. code-block:: sh
-
-   signoff sim benches/blocks.toml clock_driver --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives,sf,fs --schematic --samples 0 --out build/crossings/clock_driver -j 2
-   signoff sim benches/blocks.toml stage1 --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives,sf,fs --schematic --samples 0 --out build/crossings/stage1 -j 2
-   signoff sim benches/blocks.toml level_shifter --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives --schematic --samples 0 --out build/crossings/level_shifter -j 2
-   signoff sim benches/blocks.toml stage2_out --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives --schematic --samples 0 --out build/crossings/stage2_out -j 2
-   signoff sim benches/blocks.toml stage2_startup --corner sf,fs --schematic --samples 0 --out build/crossings/stage2_startup -j 2
-   signoff sim benches/blocks.toml divider_step --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives --schematic --samples 0 --out build/crossings/divider_step -j 2
-   signoff sim benches/blocks.toml level_shifter_long --corner ss_cold --schematic --samples 0 --out build/crossings/level_shifter_long -j 2
-   signoff sim benches/blocks.toml level_shifter_long --corner ss_cold_high_vdd --schematic --samples 0 --out build/crossings/level_shifter_long_1v3 -j 2
-   signoff sim benches/blocks.toml level_shifter --corner ss_cold --schematic --samples 0 --out build/crossings/level_shifter_ss_cold -j 2
-   signoff sim benches/blocks.toml core --corner sf,fs,tt --schematic --samples 0 --out build/crossings/core -j 2
-   signoff sim benches/blocks.toml powerup stress --corner ss_hot_high_vdd --at iload=0 --schematic --samples 0 --out build/crossings/whole -j 2
-   signoff sim benches/blocks.toml comparator_undecided comparator_trip --corner ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives --schematic --samples 0 --out build/crossings/comparator -j 2
+``make crossings`` runs every figure of this document from the project's
+root: the testbenches above at their crossings, the long level-shifter run,
+the core testbench at the skew corners, powerup and stress at two crossings,
+powerup under eight mismatch samples at ss_cold, and the margins run. The
+option -j sets only how many runs go in parallel. Each long level-shifter
+run takes about 12 CPU-min.
 
 3. Block results
 ----------------
@@ -99,13 +87,13 @@ the driver stops with p low.
 Crossing          Plates    Gap     Nesting  Edge     Stopped  Result
 ================  ========  ======  =======  =======  =======  ======
 Target            0.5       >= 3    >= 2              1
-ss_cold_high_vdd  0.467     14.8    4.75     2.02     1        pass
-ss_hot_high_vdd   0.590     23.7    7.06     2.10     1        pass
-ff_cold_low_vdd   0.469     14.2    4.71     2.41     1        pass
-tt_low_passives   0.536     13.7    4.45     2.08     1        pass
-tt_high_passives  0.537     24.1    7.27     2.08     1        pass
-sf                0.401     14.8    4.23     2.52     1        pass
-fs                0.634     22.9    5.09     2.38     1        pass
+ss_cold_high_vdd  0.467     14.5    4.45     2.02     1        pass
+ss_hot_high_vdd   0.590     23.1    6.56     2.10     1        pass
+ff_cold_low_vdd   0.469     13.9    4.42     2.41     1        pass
+tt_low_passives   0.536     13.4    4.17     2.08     1        pass
+tt_high_passives  0.537     23.5    6.76     2.08     1        pass
+sf                0.401     14.5    4.42     2.52     1        pass
+fs                0.633     22.4    4.79     2.38     1        pass
 ================  ========  ======  =======  =======  =======  ======
 
 The plate crossing is a share of vdda, and times are in ns. It has no
@@ -139,10 +127,9 @@ The open-circuit level holds at every crossing. The largest pair at
 ss_hot_high_vdd, 2.024 V between A and B, occurs only at the first plate edge
 (2 ns into the run), when A is lifted to +0.93 V before its input PMOS clamps
 it while B falls. It belongs to the testbench's start with full supply and
-stiff plates on nodes that carry no wire estimate. The whole circuit at the
-same crossing gives 1.631 V (section 5), and the committed stage-1 netlist,
-which still carries its 65 fF node estimates, gives 1.902 V in the same
-testbench. At ss_cold_high_vdd the margin is 1 mV.
+stiff plates on nodes that carry no wire estimate. The whole circuit, with
+the extracted core, gives 1.656 V at the same crossing
+(section 6). At ss_cold_high_vdd the margin is 1 mV.
 
 3.3 Stage 2 and its level shifters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,11 +144,11 @@ Crossing          Rise     Fall     Current  Rise     Fall     Current  Result
                   PW2 0 V  PW2 0 V  PW2 0 V  -2.4 V   -2.4 V   -2.4 V
 ================  =======  =======  =======  =======  =======  =======  ======
 Target            <= 3     <= 3     <= 0.3   <= 3     <= 3     <= 0.3
-ss_cold_high_vdd  0.873    0.837    0.071    1.004    0.910    0.142    pass
-ss_hot_high_vdd   0.818    0.727    0.049    0.924    0.801    0.146    pass
-ff_cold_low_vdd   0.895    0.873    0.060    1.047    0.948    0.128    pass
-tt_low_passives   0.834    0.794    0.066    0.961    0.869    0.137    pass
-tt_high_passives  0.839    0.804    0.065    0.963    0.877    0.137    pass
+ss_cold_high_vdd  0.981    0.705    0.108    1.089    0.735    0.201    pass
+ss_hot_high_vdd   0.910    0.600    0.092    0.999    0.633    0.207    pass
+ff_cold_low_vdd   1.060    0.757    0.092    1.198    0.792    0.183    pass
+tt_low_passives   0.967    0.676    0.101    1.078    0.710    0.194    pass
+tt_high_passives  0.964    0.679    0.101    1.070    0.711    0.195    pass
 ================  =======  =======  =======  =======  =======  =======  ======
 
 The stage2_out testbench holds VNEG1 at -vdda and VBB at -1.50 V and drives
@@ -175,16 +162,16 @@ Crossing          Current   PW2     Gap     Nesting  Dip      Result
                   (uA)      (V)     (ns)    (ns)     (V)
 ================  ========  ======  ======  =======  =======  ======
 Target                              >= 3    >= 2     listed
-ss_cold_high_vdd  5.78      -2.498  10.1    4.07     0.130    pass
-ss_hot_high_vdd   7.47      -2.516  10.1    4.19     0.109    pass
-ff_cold_low_vdd   3.68      -2.115  10.1    4.03     0.111    pass
-tt_low_passives   4.73      -2.305  10.1    4.11     0.123    pass
-tt_high_passives  6.11      -2.324  10.1    4.11     0.098    pass
+ss_cold_high_vdd  5.78      -2.464  10.4    4.25     0.183    pass
+ss_hot_high_vdd   7.47      -2.488  10.4    4.36     0.152    pass
+ff_cold_low_vdd   3.68      -2.084  10.4    4.19     0.158    pass
+tt_low_passives   4.73      -2.273  10.4    4.27     0.173    pass
+tt_high_passives  6.11      -2.300  10.3    4.27     0.138    pass
 ================  ========  ======  ======  =======  =======  ======
 
 The gap and nesting here are the source spacing less the shifter delay, so
-they show only that the shifter stays fast. The dip stays within the range
-that the pending list already holds for the flying nodes (0.12 to 0.16 V).
+they show only that the shifter stays fast. The dip belongs to the item that
+the pending list holds for the flying nodes against PW2 (wells).
 
 The stage2_startup testbench pumps an open 20 pF output from 0 V with VNEG1
 ramped to -vdda. It prints the open-circuit VBB and PW2 after 20 us and the
@@ -195,8 +182,8 @@ Crossing  VBB (V)   PW2 (V)   -1.6 V    Result
                               (us)
 ========  ========  ========  ========  ======
 Target    <= -1.6
-sf        -2.388    -2.317    4.51      pass
-fs        -2.387    -2.305    4.56      pass
+sf        -2.388    -2.297    4.51      pass
+fs        -2.387    -2.268    4.56      pass
 ========  ========  ========  ========  ======
 
 3.4 Divider
@@ -212,21 +199,17 @@ Crossing          Current   Settling  Result
 ================  ========  ========  ======
 Target            about     <= 100
                   100
-ss_cold_high_vdd  117.5     245       miss
-ss_hot_high_vdd   86.9      4.75      pass
-ff_cold_low_vdd   117.5     2.25      pass
-tt_low_passives   117.5     2.25      pass
-tt_high_passives  86.9      5.25      pass
+ss_cold_high_vdd  117.5     5.25      pass
+ss_hot_high_vdd   86.9      7.75      pass
+ff_cold_low_vdd   117.5     5.25      pass
+tt_low_passives   117.5     5.25      pass
+tt_high_passives  86.9      8.25      pass
 ================  ========  ========  ======
 
 The current depends on the resistor corner alone and equals that of ss_cold
-(low) and ff_hot (high). The settling miss is a residue of 2.2 % of the step
-that decays over microseconds. The comparator's input capacitance grows with
-vdda while the speed-up capacitors follow the MIM corner, so the trim of the
-upper capacitor holds only near the specification's corners. Doubling both
-speed-up capacitors and the comparator's replica brings every corner tried
-within 9.25 ns. That change was run on a copy only, and its figures are in
-the failure note on the divider tap load.
+(low) and ff_hot (high). The settling at ss_cold_high_vdd was 245 ns on the
+netlists of commit fab0ea0; the doubled speed-up capacitors and comparator
+replica of the failure note on the divider tap load bring it to 5.25 ns.
 
 3.5 Comparator
 ~~~~~~~~~~~~~~
@@ -241,36 +224,42 @@ Crossing          2 mV      Undecided  Hold  Balance     Lowest n+  Result
                   (ns)      below            (ns)        (V)
 ================  ========  =========  ====  ==========  =========  ======
 Target            <= 50     0          1                 >= 0
-ss_cold_high_vdd  10.95     0          1     37.6        -0.063     miss
-ss_hot_high_vdd   8.52      0          1     15.2        -0.066     miss
-ff_cold_low_vdd   17.0      0          1     42.7        -0.051     miss
-tt_low_passives   10.48     0          1     26.8        -0.057     miss
-tt_high_passives  10.51     0          1     21.2        -0.058     miss
+ss_cold_high_vdd  10.05     0          1     8.42        -0.058     miss
+ss_hot_high_vdd   8.11      0          1     7.15        -0.059     miss
+ff_cold_low_vdd   16.99     0          1     34.36       -0.051     miss
+tt_low_passives   10.06     0          1     9.82        -0.059     miss
+tt_high_passives  10.54     0          1     19.72       -0.058     miss
 ================  ========  =========  ====  ==========  =========  ======
 
 The comparator_trip testbench sweeps VBB across the set point through the
-divider, one strobe a microsecond, and prints the trip point at the tap, the
-offset between the comparator's own inputs, the trip shift from kickback,
-the number of extra decision changes and the lowest n+ node in the
-substrate (mV unless marked).
+divider, one strobe a microsecond and 0.5 mV at the tap from one strobe to
+the next, and prints the trip point at the tap, the offset between the
+comparator's own inputs, the trip shift from kickback, the number of extra
+decision changes and the lowest n+ node in the substrate (mV unless marked).
 
 ================  ========  ========  ========  ======  =========  ======
 Crossing          Trip      Offset    Kickback  Dither  Lowest n+  Result
                                                         (V)
 ================  ========  ========  ========  ======  =========  ======
 Target                                <= 3      0       >= 0
-ss_cold_high_vdd  -0.727    -0.277    0.465     0       -0.083     miss
-ss_hot_high_vdd   -0.124    0.395     0.509     0       -0.078     miss
-ff_cold_low_vdd   -0.726    -0.329    0.398     0       -0.059     miss
-tt_low_passives   -0.727    -0.282    0.453     0       -0.077     miss
-tt_high_passives  -0.124    0.320     0.437     0       -0.079     miss
+ss_cold_high_vdd  -0.226    0.126     0.378     0       -0.081     miss
+ss_hot_high_vdd   -0.624    -0.263    0.361     0       -0.072     miss
+ff_cold_low_vdd   0.024     0.358     0.346     2       -0.051     miss
+tt_low_passives   -0.476    -0.126    0.370     0       -0.072     miss
+tt_high_passives  -0.124    0.218     0.349     0       -0.066     miss
 ================  ========  ========  ========  ======  =========  ======
 
-Every decision figure is met. The only miss is the lowest n+ node, which
-dips 51 to 83 mV below ground at each strobe on the latch nodes set, clear
-and hold, against the rule of at least 0 V (design review of the first
-build, T5). The dip is far from forward bias, and the comparator netlist
-was still being changed when these runs were made.
+Every decision figure is met except the dither at ff_cold_low_vdd. There the
+downward sweep read one extra 1 and 0 within one 0.5 mV step of the trip
+(trip down at +0.124 mV, trip up at -0.075 mV, so the two sweeps cross).
+The same deck run by ngspice outside ``signoff sim`` gave no dither and a
+trip one step lower, so the decision within a quarter of a step of balance
+is at the resolution of the simulation. It is also below the comparator's
+noise estimate of 0.31 to 0.49 mV rms (README), with which the loop meets
+its ripple row (design review of the first build, T7). The miss stands in
+signoff/pending (crossings). The lowest n+ node, 51 to 81 mV below ground
+on the latch nodes set, clear and hold, is part of the substrate row, which
+stands in signoff/pending with its figure from the stress bench.
 
 4. Level shifters after 50 us of pumping
 ----------------------------------------
@@ -292,24 +281,22 @@ Crossing          Period  Rise (ns)  Kicked    Rest (mV)  PW2     VNEG1   Result
                                      gate (V)             (V)     (V)
 ================  ======  =========  ========  =========  ======  ======  ======
 Target                    <= 3
-ss_cold           12 us   1.57       -0.502    -1.35      -1.828  -0.843  pass
-ss_cold           50 us   1.57       -0.502    -1.22      -1.864  -0.865  pass
-ss_cold_high_vdd  12 us   0.77       -0.587    -0.18      -2.103  -0.925  pass
-ss_cold_high_vdd  50 us   0.77       -0.587    -0.18      -2.131  -0.941  pass
+ss_cold           12 us   1.79       -0.478    -1.76      -1.776  -0.835  pass
+ss_cold           50 us   1.79       -0.478    -1.60      -1.822  -0.859  pass
+ss_cold_high_vdd  12 us   0.85       -0.554    -0.25      -2.060  -0.917  pass
+ss_cold_high_vdd  50 us   0.85       -0.553    -0.26      -2.093  -0.935  pass
 ================  ======  =========  ========  =========  ======  ======  ======
 
 The cascode gate does not drift. Its kicked level and its rest level are the
 same at 12 us and at 50 us within a millivolt, and the rise delay is
 unchanged, against the 3 ns of the design review of the architecture (R2,
-R10). For reference, the level_shifter testbench at ss_cold gives 1.78 ns
-rising and 1.73 ns falling with PW2 held at -2.4 V. Each long run took
-about 12 CPU-min.
+R10).
 
-5. Core and whole circuit at selected crossings
------------------------------------------------
+5. Core at the skew corners
+---------------------------
 
 The plate crossing moves farthest at the skew corners, so the core testbench
-(pump_core clocked from power-up into 20 pF and 400 nA, then open with 2 pF)
+(pump_core clocked continuously at 10 MHz into 20 pF and 400 nA, schematic)
 was run at sf and fs with tt as reference. The table gives the pump-down to
 -1.35 V and the open-circuit levels.
 
@@ -317,55 +304,69 @@ was run at sf and fs with tt as reference. The table gives the pump-down to
 Corner    Pump-down      Open VBB      Open VNEG1
           (us)           (V)           (V)
 ========  =============  ============  ============
-tt        5.53           -2.330        -1.134
-sf        5.47           -2.363        -1.166
-fs        6.28           -2.359        -1.164
+tt        5.62           -2.343        -1.149
+sf        5.52           -2.335        -1.140
+fs        6.37           -2.342        -1.148
 ========  =============  ============  ============
 
 Stage 1 and the well pump work at both skew corners. The pump-down at fs is
-14 % longer than at tt and far inside the 50 us of the specification.
+13 % longer than at tt and far inside the 50 us of the specification.
+
+6. Whole circuit at crossings, extracted core
+---------------------------------------------
 
 The design review of the first build (T4) asks for the pump-down overshoot
-at ss transistors, 1.3 V, 70 C and high passives. The powerup and stress
-testbenches were therefore run at ss_hot_high_vdd with no load, the load of
-the review's case. The 300 nA load was not run.
+at ss transistors, 1.3 V, 70 C and high passives, and the stress of the
+1.8 V devices is largest at the high supply. powerup and stress were
+therefore run at ss_hot_high_vdd and ss_cold_high_vdd, with no load and with
+300 nA, on the extracted core (benches/whole.toml). The table gives the worst
+over the two loads.
 
-=====================================  ========  ========  ======
-Figure                                 Limit     Value     Result
-=====================================  ========  ========  ======
-Pump-down to -1.35 V (us)              <= 50     4.28      pass
-Lowest VBB from power-up (V)           >= -1.65  -1.546    pass
-Final VBB error (mV)                   <= 150    38.7      pass
-vbb_ok rise after VBB is in band (us)  >= 0      19.7      pass
-vbb_ok falls after its first rise      0         0         pass
-Largest pair of a 1.8 V device (V)     <= 1.98   1.631     pass
-Largest body forward bias (V)          listed    0.712
-Lowest substrate n+ (V)                >= 0      -0.233    miss
-=====================================  ========  ========  ======
+=====================================  ========  ===============  ================  ======
+Figure                                 Limit     ss_hot_high_vdd  ss_cold_high_vdd  Result
+=====================================  ========  ===============  ================  ======
+Pump-down to -1.35 V (us)              <= 50     5.69             7.48              pass
+Lowest VBB from power-up (V)           >= -1.65  -1.541           -1.554            pass
+Final VBB error (mV)                   <= 150    40.6             53.8              pass
+vbb_ok rise after VBB is in band (us)  >= 0      14.2             16.4              pass
+vbb_ok falls after its first rise      0         0                0                 pass
+Largest pair of a 1.8 V device (V)     <= 1.98   1.656            1.699             pass
+Largest body forward bias (V)          listed    0.713            0.809
+Lowest substrate n+ (V)                >= 0      -0.103           -0.163            miss
+=====================================  ========  ===============  ================  ======
 
-The forward bias is that of the stage-2 input switch xinput_d at the first
-plate edges (2.16 us), which the pending list already holds. The lowest
-substrate n+ is na_mid, the node between the two NMOS of the phase-A NAND
-in the clock driver's non-overlap latch, at 6.23 us. It stands against the
-same rule as the comparator's latch nodes (T5), and the schematic carries no
-wire estimate on it.
+The forward bias is that of the stage-2 input switch at the first plate
+edges (2.36 us), which the pending list holds (wells). The lowest substrate
+n+ is the plate net pb at ss_cold_high_vdd (2.81 us) and the middle node of
+the clock driver's phase-B NAND stack at ss_hot_high_vdd; the note on the
+plate net below ground gives the cause, and the substrate row stands in
+signoff/pending.
 
-6. Open items
+Powerup was also run under eight mismatch samples at ss_cold with 300 nA
+(startup_mismatch). Every sample started and regulated: pump-down 12.10 to
+15.64 us (sigma 1.15 us), vbb_ok 20.8 to 22.7 us after VBB entered the band,
+final error 28.1 to 44.6 mV, no vbb_ok fall, lowest VBB -1.562 V.
+
+The margins run (ss_cold, in pump-down, extracted core) measures the four
+switch-gate margins on the real path, from the plate edges p and pb to
+ga_hv and gb_hv at the stage-2 switch gates: ga on 23.0 ns after p rises,
+ga off 8.6 ns before p falls, gb on 25.1 ns after p falls, gb off 9.7 ns
+before p rises, against 2 ns.
+
+7. Open items
 -------------
 
 The crossings leave the following items open. None of them stops a block
 from working.
 
-- divider_step misses its 100 ns settling at ss_cold_high_vdd (245 ns), and
-  a copy of the testbench also misses it at tt, 1.3 V with low passives
-  (302 ns) and at ss, 1.1 V, 0 C with high passives (191 ns). The fix tried
-  on a copy is in the failure note on the divider tap load.
+- comparator_trip reads one extra 1 and 0 at ff_cold_low_vdd within one
+  step of its trip (section 3.5), listed in signoff/pending (crossings).
 - stage1 prints 2.024 V across A and B at ss_hot_high_vdd, at the first plate
   edge of its own start, on a netlist without wire estimates. The whole
-  circuit at that crossing stays at 1.631 V.
-- The comparator's latch nodes dip 51 to 83 mV below ground at every
-  crossing, and the clock driver's na_mid dips to -0.233 V in the whole
-  circuit at ss_hot_high_vdd.
-- The schematic of the drawn blocks has no wire estimates, so the stage
-  figures here are those of a lighter circuit than the layout. The crossings
-  have not been run on the extracted core.
+  circuit at that crossing, with the extracted core, stays at 1.656 V.
+- The comparator's latch nodes dip 51 to 81 mV below ground at every
+  crossing, and in the whole circuit pb and the clock driver's NAND stacks
+  reach -0.10 to -0.16 V (substrate row, pending).
+- The block testbenches run schematics without wire estimates; the block
+  crossings have not been run on the extracted core, only powerup, stress
+  and margins have.

@@ -1,11 +1,13 @@
 Design review of kabnegbiaspump
 ===============================
 
-The plan was reviewed twice before and during the first transistor build. Each
-finding below names the failing case, its severity, the fix taken and the
-bench or run that covers it, with the result of that run. Results are from
-the schematic (leaf blocks as hand-written transistor netlists, estimated wire
-loads), run through ``signoff sim`` or ``signoff run`` as named.
+The plan was reviewed twice before and during the first transistor build,
+and the first build once more. Each finding below names the failing case, its
+severity, the fix taken and the bench or run that covers it, with the result
+of that run. Results in sections 1 and 2 are from the schematic (leaf blocks
+as hand-written transistor netlists, estimated wire loads) unless marked,
+those of section 3 as marked there, run through ``signoff sim`` or
+``signoff run`` as named.
 
 1. First review
 ---------------
@@ -66,21 +68,67 @@ S1     At ff_hot with no load the pump-down overshoots       serious   Samples c
        below the band, every sample reads below = 1, and               returned to 0 after its first 1. ok_lag reads        after below returns to 0. The measurement is
        vbb_ok rises with VBB near -1.665 V                             negative when VBB is outside the band as vbb_ok      covered by tests/test_measure.py. powerup gives
                                                                        rises                                                ok_lag of at least 11.7 us at every corner
-S2     Rows bound to extracted transistors are judged only   serious   Extracted pump_core in the regulate, powerup,        Not built yet. The core is not drawn; the rows
-       on the schematic                                                stress and model benches at every corner             are judged on the schematic and the extracted
-                                                                                                                            runs stand in signoff/pending
-S3     Start-up forward-biases the p-wells, and the device   serious   Kit NPN between deep n-well, p-well and each         Still open, listed. The stress bench prints
-       models omit the vertical NPN                                    negative n+ node; stress also checks each p-well     max_well_forward, the most that any NMOS body
-                                                                       against its n+ nodes                                 rises above its source or drain (0.75 V at tt,
-                                                                                                                            stage-2 input switch, at 2.2 us). The NPN is not
-                                                                                                                            in the benches yet
-S4     Burst doubling gives about 80 mV of ripple, and a     serious   Burst grows by two clocks a decision (2, 4, 6, 8,    Fixed in burst_ctrl. The regulate bench runs
-       25 us regulate run can miss the longest burst                   10); regulate runs long enough for the repeating     70 us and measures whole limit cycles after the
-                                                                       pattern                                              one that follows the pump-down overshoot
+S2     Rows bound to extracted transistors are judged only   serious   Extracted pump_core in the regulate, powerup,        Fixed for the transistor rows. The core is drawn,
+       on the schematic                                                stress and model benches at every corner             and every whole-circuit bench simulates its
+                                                                                                                            extraction; divider and comparator stay
+                                                                                                                            schematic. The model is not built yet
+S3     Start-up forward-biases the p-wells, and the device   serious   Kit NPN between deep n-well, p-well and each         Partly open, listed (wells). The npn bench adds
+       models omit the vertical NPN                                    negative n+ node; stress also checks each p-well     the NPN at every n+ diffusion in PW1 and PW2 on
+                                                                       against its n+ nodes                                 the schematic; its results are in the README.
+                                                                                                                            The forward bias at the first plate edges stays
+                                                                                                                            (see the note on the stage-2 p-well at start-up)
+S4     Burst doubling gives about 80 mV of ripple, and a     serious   Burst grows by two clocks a decision (2, 4, 6, 8,    Fixed in burst_ctrl. The regulate bench takes the
+       25 us regulate run can miss the longest burst                   10); regulate runs long enough for the repeating     band edges from the first below = 1 at the set
+                                                                       pattern                                              point, ripple over two whole cycles after the
+                                                                                                                            landing, and ends when it has them
 =====  ====================================================  ========  ===================================================  ==================================================
 
-The pump-down overshoot itself (the continuous phase stops only at the first
-below = 1, up to ten clocks after the set point is crossed) is reported by
-powerup as vbb_lowest and by regulate as overshoot_min. It is start-up
-behaviour, not regulation, but it reaches -1.679 V at ff_hot with no load in
-powerup, below the band, and it stands in signoff/pending until it is bounded.
+The pump-down overshoot that S1 left open is bounded by the coarse threshold
+of section 3 (T4).
+
+3. Review of the first build
+----------------------------
+
+The first transistor build was reviewed once more. The table gives each
+finding with the test or run that covers it and its result. Figures marked
+extracted come from the drawn pump core, extracted with capacitance, with the
+divider and comparator as schematics; the runs are named in the README.
+
+=====  ====================================================  ========  ===================================================  ==================================================
+ID     Failing case                                          Severity  Fix                                                  Test or run, and result
+=====  ====================================================  ========  ===================================================  ==================================================
+T1     vbb_ok follows the loop, not the band, when VREF is   serious   A reference-good input to burst_ctrl, or a coarse    Not built yet, listed (logic). It comes with the
+       still rising after reset release                                absolute check of VBB                                logic bench around the model
+T2     Switch-gate nesting measured only with ideal nested   minor     Measure the four margins on the real path            margins (whole core extracted, ss_cold, in
+       pulses                                                                                                               pump-down): ga on 23.0 ns after p rises, off
+                                                                                                                            8.6 ns before p falls; gb on 25.1 ns after p
+                                                                                                                            falls, off 9.7 ns before p rises (2 ns needed)
+T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time; the
+                                                                       has two whole cycles; every run ends when its        figure of the clean-clone run is in the README
+                                                                       figures are taken; no row or sample count eased
+T4     Pump-down overshoot depends on where the crossing     serious   Coarse threshold (comparator replica input lifted    Rows pumpdown_lowest (powerup, every corner and
+       falls in the strobe period, -1.679 V at ff_hot                  about 40 mV during pump-down), eight pump clocks in  load) and pumpdown_lowest_worst (overshoot, pump
+                                                                       ten, then two-clock bursts up to the set point       clock held 0 to 7 clocks, ff_hot, no load), both
+                                                                                                                            met on the extracted core (README). At ss, 1.3 V,
+                                                                                                                            70 C, high passives powerup gave -1.538 V
+T5     Comparator side nodes dip to -0.5 V, below dips to    minor     Side resets released after the tail turns on;        comparator benches: lowest n+ node -0.047 to
+       -0.46 V, below unloaded                                         below loaded by a kit buffer in every bench          -0.080 V (was -0.42 to -0.53 V). Row
+                                                                                                                            substrate_nplus (stress): still missed at about
+                                                                                                                            -0.13 V on the plate net pb and the clock
+                                                                                                                            driver's NAND stacks, listed
+T6     Conditions never run                                  minor     Crossing runs outside CI                             make crossings, in the crossings document:
+                                                                                                                            stress (extracted core) at ss, 1.3 V, 0 C
+                                                                                                                            1.699 V; powerup at ss, 1.3 V, 70 C, high
+                                                                                                                            passives lowest VBB -1.541 V; 8 mismatch
+                                                                                                                            samples at ss_cold start, pump-down 12.1 to
+                                                                                                                            15.6 us; 50 us level-shifter run without drift;
+                                                                                                                            divider settles in 5.25 to 8.25 ns. Missed:
+                                                                                                                            one extra decision pair of comparator_trip at
+                                                                                                                            ff, 1.1 V, 0 C, and the n+ nodes (pending)
+T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate the noise; keep a factor of 2 to the level  comparator_noise (.noise, an estimate): 0.39, 0.31
+       rms of offset per decision                                      that breaks the ripple row                           and 0.49 mV rms at the tap at tt, ss_cold,
+                                                                                                                            ff_hot. regulate_offset (extracted core, ff_hot,
+                                                                                                                            300 nA, seeded offset of 0.99 mV rms for each
+                                                                                                                            decision): ripple 62.1 mV, VBB -1.477 to
+                                                                                                                            -1.539 V, within 80 mV
+=====  ====================================================  ========  ===================================================  ==================================================
