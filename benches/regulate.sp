@@ -7,6 +7,11 @@ regulate: limit cycles from VBB preset to -1.40 V
 .include controller.spice
 .include stimulus.spice
 
+* Trapezoidal integration in place of the stimulus's Gear: the regulation
+* figures stay within a few millivolts and a fifth less CPU time is spent,
+* which counts here because regulate makes most of the sign-off runs.
+.options method=trap
+
 * The reference is steady from the operating point on. A ramp would kick the
 * tap through the speed-up capacitors, and the tap then takes microseconds to
 * settle through 5 Mohm. The supplies still ramp, so that no latch starts

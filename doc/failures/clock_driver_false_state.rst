@@ -40,3 +40,17 @@ the jump still came once in the first clean-clone sign-off run, in the stress
 run at tt with 300 nA (db_drive at -2.3 V from 14.5 us, and 262 V reported
 across a 1.8 V device). The clock is a pulse source again, whose breakpoints
 keep the step short at every clock edge.
+
+4. Regulate with the trapezoidal rule
+-------------------------------------
+
+The regulate testbench, which makes 103 of the sign-off runs, returned to the
+trapezoidal rule once the snakes were drawn. At tt with 300 nA one run took
+34.7 CPU-s against 43.8 with Gear (``signoff sim``, one thread). Over the six
+corner and load runs the ripple moved by 0.1 to 1.4 mV except at ss_cold
+with no load (23.9 to 27.7 mV) and at ff_hot with 300 nA (50.4 to 49.9 mV),
+where the limit cycle settled on another burst pattern, which also moved the
+supply-current figure there from 2.14 to 2.63 uA. Every run regulated. The delay nodes
+were not saved in these runs, so a false state would show only as a run that
+stops regulating, as it did at first. powerup, overshoot and stress keep
+Gear.

@@ -20,7 +20,33 @@ The clock driver and both stages form the pump core, which is drawn in Magic fro
 
 ## 1. Results
 
-RESULTS_TABLE
+The table gives the figures of the whole circuit from `signoff run signoff/kabnegbiaspump.toml`, run by `.ci/run`
+on a clean clone of commit 4963322 (SIGNOFF OPEN: every row below met except the substrate row, and the model,
+logic and flow rows not built yet, all on the pending list). The pump core is the extracted layout (capacitance
+only); the divider and the comparator are schematics, and burst_ctrl is co-simulated in Icarus, so signoff labels
+each status "met on the schematic". Each cell gives the worst value over loads of 0 and 300 nA, and at 100 nA
+where the row names it (supply current, final error at tt). The mismatch rows use 16 fixed-seed samples at each
+corner and load, and their figure is the mean plus or minus three sigma.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| VBB highest in regulation (V) | at most -1.35 | -1.482 | -1.485 | -1.487 | regulate |
+| VBB lowest in regulation (V) | at least -1.65 | -1.530 | -1.525 | -1.542 | regulate |
+| VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.439 | -1.436 | -1.442 | regulate, 16 samples |
+| VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.603 | -1.586 | -1.577 | regulate, 16 samples |
+| Ripple, peak to peak (mV) | at most 80 | 35.8 | 37.8 | 50.4 | regulate |
+| Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.113 | | | regulate |
+| Pump-down from 0 V to -1.35 V (us) | at most 50, stretch 25 at ss_cold | 7.28 | 12.39 | 7.08 | powerup |
+| vbb_ok rise after VBB enters the band (us) | at least 0 | 15.6 | 16.3 | 14.8 | powerup |
+| Final VBB error from power-up (mV) | at most 150 | 49.2 (26.5 at 100 nA) | 27.6 | 39.9 | powerup |
+| Lowest VBB from power-up (V) | at least -1.65 | -1.549 | -1.549 | -1.540 | powerup |
+| Lowest VBB at the worst position of the crossing (V) | at least -1.65 | | | -1.536 | overshoot, pump clock held 0 to 7 clocks, no load |
+| Largest voltage across a 1.8 V device (V) | at most 1.98 | 1.550 | 1.337 | 1.762 | stress |
+| Lowest n+ diffusion in the substrate (V) | at least 0 | -0.133 | -0.142 | -0.118 | stress, missed, pending |
+
+The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core pump-down row and the
+layout fault), and the planted circuit fault divider_long_unit was caught by function_tt. It took 1315 s of wall
+time on 8 cores.
 
 ![powerup at tt](doc/powerup_tt.png)
 
@@ -78,9 +104,12 @@ without wire estimates, which the extracted core supplies to the whole-circuit b
 ### 1.3 CPU time
 
 The CPU time of one run at tt with 300 nA on the extracted core (user plus system time of `signoff sim` with one
-ngspice thread, measured on this machine with /usr/bin/time) was 72 s for core, 132 s for powerup, 43 s for
-regulate, 129 s for stress and 87 s for overshoot (no load, pump clock not held). The shortest block bench of each block took
-3 to 46 s at tt with low passives (doc/crossings.rst). .ci/run prints the CPU time of the whole run; the clean-clone figure is given above.
+ngspice thread, measured on this machine with /usr/bin/time) was 72 s for core, 132 s for powerup, 35 s for
+regulate (with the trapezoidal rule; 44 s with Gear), 129 s for stress and 87 s for overshoot (no load, pump clock
+not held). Regulate at ss_cold with 300 nA is the slowest regulate run, 71 s with Gear. The shortest block bench of
+each block took 3 to 46 s at tt with low passives (doc/crossings.rst). .ci/run prints the user and system CPU time
+of everything it ran. In the clean-clone run of section 1 that line read 0, because `times` ran in a subshell of
+a pipeline; the script now writes it to a file first.
 
 ## 2. Operation
 
@@ -136,14 +165,14 @@ tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (
 drawn without its deep n-well, so PW2 joins the substrate) is caught by LVS in every `signoff run`.
 
 Alone, clocked continuously at 10 MHz into 20 pF and 400 nA, the extracted core pumps VBB from 0 V to -1.35 V in
-the times below (row core_pumpdown, limit 50 us; bench core of signoff/pump_core.toml, run by `signoff sim
-signoff/pump_core.toml core --corner tt,ss_cold,ff_hot` on this machine).
+the times below (row core_pumpdown, limit 50 us; bench core of signoff/pump_core.toml, from the same clean-clone CI run as
+section 1).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Pump-down to -1.35 V (us) | 5.78 | 9.9 | 4.1 |
-| Open-circuit VBB (V) | -2.30 | -2.10 | -2.50 |
-| Open-circuit VNEG1 (V) | -1.12 | -1.02 | -1.22 |
+| Pump-down to -1.35 V (us) | 5.73 | 9.64 | 4.08 |
+| Open-circuit VBB (V) | -2.28 | -2.08 | -2.48 |
+| Open-circuit VNEG1 (V) | -1.10 | -1.00 | -1.20 |
 
 ## 5. Files
 
