@@ -33,7 +33,7 @@ LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
            comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all tools rtl gds layout extract sim blocks crossings npn noise flow unit test clean
+.PHONY: all tools rtl gds layout extract sim model blocks crossings npn noise flow unit test clean
 
 all: rtl gds
 
@@ -90,6 +90,11 @@ sim: rtl extract
 	signoff sim $(CONFIG) powerup --corner $(RUN_CORNER) $(RUN_AT) --samples 0
 	$(PYTHON) tools/plot.py $(SIMDIR)/$(RUN_CORNER)_*/powerup.dat build/powerup_$(CORNER).png \
 	    "powerup, $(RUN_CORNER)$(if $(VDD), $(VDD) V)$(if $(TEMP), $(TEMP) C), $(ILOAD) A load, extracted core"
+
+# Model fit from block runs at one corner, model and transistor power-up
+model: rtl extract
+	@test -n "$(RUN_CORNER)" || { echo "CORNER=$(CORNER): use tt, ss, ff, ss_cold or ff_hot"; exit 2; }
+	signoff sim $(CONFIG) model --corner $(RUN_CORNER) --samples 0 -j 1 --out build/model/$(RUN_CORNER)
 
 # ------------------------------------------------------------------------------
 #  Block benches and crossings, on the schematic, outside sign-off
