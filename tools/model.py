@@ -461,6 +461,85 @@ def bench():
 
 
 # ------------------------------------------------------------------------------
+#  Records
+# ------------------------------------------------------------------------------
+
+# Input-referred comparator noise at the tap (V rms), estimates from the
+# comparator_noise bench, a .noise run of the input pair in its integration
+# phase with the tap's kT/C; the comparator is silent in transient.
+NOISE_ESTIMATE = {"tt": 0.39e-3, "ss_cold": 0.31e-3, "ff_hot": 0.49e-3}
+RECORD_LOADS = (0.0, 100e-9, 300e-9)
+RECORD_START = 100e-6
+RECORD_LENGTH = 1e-3
+RECORD_SEED = 7
+RECORD_COLUMNS = ["time", "vbb", "pump_clk", "vlogic", "supply_charge"]
+RECORD_FIELDS = ["corner", "iload_na", "ripple_mv", "duty", "idd_ua", "long_bursts"]
+
+
+def bursts(time, pump_clk, threshold):
+    """Clocks in each burst: rising edges of pump_clk no more than 1.5 clock
+    periods apart belong to one burst."""
+    edges = measure.crossings(time, pump_clk, threshold, rising=True)
+    lengths = []
+    for number, edge in enumerate(edges):
+        if number and edge - edges[number - 1] <= 1.5 * CLOCK_PERIOD:
+            lengths[-1] += 1
+        else:
+            lengths.append(1)
+    return lengths
+
+
+def regulation_record(table, start, end):
+    """Ripple (mV), pump duty, supply current (uA) and the bursts longer than
+    two clocks between start and end."""
+    time = table["time"]
+    if time[0] > start or time[-1] < end:
+        raise ModelError(f"the record covers {time[0] * 1e6:.1f} to {time[-1] * 1e6:.1f} us, "
+                         f"not {start * 1e6:.1f} to {end * 1e6:.1f} us")
+    inside = (time >= start) & (time <= end)
+    threshold = 0.5 * float(np.max(table["vlogic"]))
+    lengths = bursts(time[inside], table["pump_clk"][inside], threshold)
+    if not lengths:
+        raise ModelError("the pump never runs in the record")
+    charge = np.interp([start, end], time, table["supply_charge"])
+    return {
+        "ripple_mv": float(np.ptp(table["vbb"][inside])) * 1e3,
+        "duty": sum(lengths) * CLOCK_PERIOD / (end - start),
+        "idd_ua": float(charge[1] - charge[0]) / (end - start) * 1e6,
+        "long_bursts": sum(1 for length in lengths if length > 2),
+    }
+
+
+def records(paths):
+    if not paths:
+        raise ModelError("no fitted parameters given")
+    folder = ROOT / "build/model"
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for path in paths:
+        fitted = json.loads(pathlib.Path(path).read_text())
+        corner = fitted["corner"]
+        if corner not in NOISE_ESTIMATE:
+            raise ModelError(f"{path}: no noise estimate for corner {corner!r}")
+        for iload in RECORD_LOADS:
+            name = f"records_{corner}_{iload * 1e9:.0f}na"
+            settings = {**top_parameters(fitted, fitted["vdd"]), "ILOAD": iload, "NOISE_RMS": NOISE_ESTIMATE[corner],
+                        "SEED": RECORD_SEED, "AFTER_OK": 1e9, "LIMIT": (RECORD_START + RECORD_LENGTH) * 1e9 + 10,
+                        "TABLE_STEP": 10.0}
+            table = measure.read_table(run_model(folder, name, settings), RECORD_COLUMNS)
+            record = regulation_record(table, RECORD_START, RECORD_START + RECORD_LENGTH)
+            rows.append({"corner": corner, "iload_na": iload * 1e9, **record})
+            print(f"{corner} {iload * 1e9:.0f} nA: ripple {record['ripple_mv']:.1f} mV, duty {record['duty']:.4f}, "
+                  f"idd {record['idd_ua']:.3f} uA, {record['long_bursts']} bursts over two clocks in 1 ms")
+    with open(folder / "records.csv", "w") as handle:
+        handle.write(",".join(RECORD_FIELDS) + "\n")
+        for row in rows:
+            handle.write(f"{row['corner']},{row['iload_na']:.0f},{row['ripple_mv']:.2f},{row['duty']:.4f},"
+                         f"{row['idd_ua']:.4f},{row['long_bursts']}\n")
+    print(f"wrote {folder / 'records.csv'}")
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
