@@ -33,7 +33,7 @@ LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
            comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all tools rtl gds layout extract sim model blocks crossings npn noise flow unit test clean
+.PHONY: all tools rtl gds layout extract sim model records blocks crossings npn noise flow unit test clean
 
 all: rtl gds
 
@@ -95,6 +95,20 @@ sim: rtl extract
 model: rtl extract
 	@test -n "$(RUN_CORNER)" || { echo "CORNER=$(CORNER): use tt, ss, ff, ss_cold or ff_hot"; exit 2; }
 	signoff sim $(CONFIG) model --corner $(RUN_CORNER) --samples 0 -j 1 --out build/model/$(RUN_CORNER)
+
+# 1 ms of regulation at 0, 100 and 300 nA on each corner's fitted model, with
+# the comparator noise estimate as a seeded offset for each decision. A corner
+# whose fit is missing is fitted first; its bench may miss a row and still
+# leave the parameters.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+records: rtl extract
+	for corner in $(MODEL_CORNERS); do \
+	    test -f build/model/$$corner/spec/model/$$corner/model_parameters.json || \
+	        signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out build/model/$$corner || true; \
+	    test -f build/model/$$corner/spec/model/$$corner/model_parameters.json || exit 1; \
+	done
+	$(PYTHON) tools/model.py records $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model_parameters.json)
 
 # ------------------------------------------------------------------------------
 #  Block benches and crossings, on the schematic, outside sign-off
