@@ -33,7 +33,7 @@ LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
            comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all tools rtl gds layout extract sim model records blocks crossings npn noise flow unit test clean
+.PHONY: all tools rtl gds layout extract sim model records datasheet blocks crossings npn noise flow unit test clean
 
 all: rtl gds
 
@@ -109,6 +109,13 @@ records: rtl extract
 	    test -f build/model/$$corner/spec/model/$$corner/model_parameters.json || exit 1; \
 	done
 	$(PYTHON) tools/model.py records $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model_parameters.json)
+
+# Datasheet from the last sign-off runs of both configurations and the model
+# records. Without sign-off results, make test runs first; a sign-off that
+# fails still leaves its figures, which the datasheet marks as missed.
+datasheet: records
+	test -f build/signoff/kabnegbiaspump/spec/values.csv -a -f build/signoff/pump_core/spec/values.csv || $(MAKE) test || true
+	$(PYTHON) tools/datasheet.py build/model/records.csv doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 #  Block benches and crossings, on the schematic, outside sign-off
