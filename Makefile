@@ -33,7 +33,7 @@ LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
            comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all tools rtl gds layout extract sim blocks crossings npn noise unit test clean
+.PHONY: all tools rtl gds layout extract sim blocks crossings npn noise ref_ramp logic_benches unit test clean
 
 all: rtl gds
 
@@ -125,6 +125,17 @@ npn: rtl
 noise: rtl extract
 	signoff sim $(BLOCK_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --schematic --samples 0 --out build/noise/estimate
 	signoff sim $(WHOLE) regulate_offset --corner ff_hot --at iload=300e-9 --at offset_rms=$(OFFSET) --samples 0 --out build/noise/regulate
+
+# Power-up with VREF rising until 200 us after reset release, at tt
+ref_ramp: rtl extract
+	signoff sim $(WHOLE) powerup_ref_ramp --corner tt --samples 0 -j 1 --out build/ref_ramp
+
+# ------------------------------------------------------------------------------
+#  Controller benches in Icarus, around the model (model/*.sv)
+# ------------------------------------------------------------------------------
+
+logic_benches: tools
+	$(PYTHON) tools/logic.py --out build/logic
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

@@ -4,7 +4,7 @@
 
 * The bridges switch at vdd / 2 and drive 0 to vdd, so vlogic must sit at the
 * corner's vdd once it has settled.
-.subckt controller vlogic gnd clk rst_n below pump_clk strobe coarse vbb_ok
+.subckt controller vlogic gnd clk rst_n ref_good below pump_clk strobe coarse vbb_ok
 
 * ------------------------------------------------------------------------------
 *  Input bridges
@@ -12,7 +12,7 @@
 
 * Equal thresholds leave no unknown band, because an unknown clock would count
 * as a rising edge in Icarus.
-ainputs [%vd(clk gnd) %vd(rst_n gnd) %vd(below gnd)] [clk_d rst_n_d below_d] controller_sense
+ainputs [%vd(clk gnd) %vd(rst_n gnd) %vd(ref_good gnd) %vd(below gnd)] [clk_d rst_n_d ref_good_d below_d] controller_sense
 .model controller_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * below sees the input of a kit cell, as it does on the chip
@@ -22,7 +22,7 @@ xbelow_load below gnd gnd vlogic vlogic below_seen sky130_fd_sc_hd__buf_1
 *  RTL in Icarus
 * ------------------------------------------------------------------------------
 
-alogic [clk_d rst_n_d below_d] [pump_clk_d strobe_d coarse_d vbb_ok_d] controller_rtl
+alogic [clk_d rst_n_d ref_good_d below_d] [pump_clk_d strobe_d coarse_d vbb_ok_d] controller_rtl
 .model controller_rtl d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/burst_ctrl_cosim.vvp"]
 
 * ------------------------------------------------------------------------------

@@ -9,15 +9,19 @@ overshoot: pump-down with the pump clock held after reset
 
 .param iload      = 0
 .param tramp      = 1u
-.param trelease   = 2u
 .param vref_start = 0
+.param vref_delay = 0
+.param vref_end   = {tramp}
+.param tgood      = 1.5u
+.param trelease   = 2u
 .param hold       = 0
 
-* The first pump pulse after reset comes at trelease + 350 ns. Holding the
-* pump clock for hold clocks drops that many pulses from the first strobe
-* periods, which moves the set-point crossing through the period. Moving the
-* reset release would not, because the controller counts from it.
-vrelease release_source 0 pwl(0 0 {trelease+320n+hold*100n} 0 {trelease+321n+hold*100n} {vdd})
+* The first pump pulse after reset comes at trelease + 550 ns, two clocks of
+* reset synchroniser included. Holding the pump clock for hold clocks drops
+* that many pulses from the first strobe periods, which moves the set-point
+* crossing through the period. Moving the reset release would not, because
+* the controller counts from it.
+vrelease release_source 0 pwl(0 0 {trelease+520n+hold*100n} 0 {trelease+521n+hold*100n} {vdd})
 rrelease release_source release 50
 xhold pump_clk release 0 0 vlogic vlogic held_clk sky130_fd_sc_hd__and2_4
 

@@ -9,8 +9,11 @@ powerup: whole circuit from a supply ramp to regulation
 
 .param iload      = 100n
 .param tramp      = 1u
-.param trelease   = 2u
 .param vref_start = 0
+.param vref_delay = 0
+.param vref_end   = {tramp}
+.param tgood      = 1.5u
+.param trelease   = 2u
 
 xdut vdda 0 vref vbb pump_clk strobe coarse below kabnegbiaspump
 

@@ -13,8 +13,11 @@ regulate: limit cycles from VBB preset to -1.40 V
 * metastable.
 .param iload      = 100n
 .param tramp      = 0.5u
-.param trelease   = 1u
 .param vref_start = 0.75
+.param vref_delay = 0
+.param vref_end   = {tramp}
+.param tgood      = 0.5u
+.param trelease   = 1u
 
 xdut vdda 0 vref vbb pump_clk strobe coarse below kabnegbiaspump
 .ic v(vbb)=-1.40

@@ -12,8 +12,11 @@ regulate_offset: regulation with a random comparator offset for each decision
 
 .param iload      = 300n
 .param tramp      = 0.5u
-.param trelease   = 1u
 .param vref_start = 0.75
+.param vref_delay = 0
+.param vref_end   = {tramp}
+.param tgood      = 0.5u
+.param trelease   = 1u
 .param offset_rms = 1m
 
 * the analog top, with the offset between the tap and the comparator

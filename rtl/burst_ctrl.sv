@@ -5,6 +5,7 @@
 module burst_ctrl (
     input  logic clk,
     input  logic rst_n,
+    input  logic ref_good,
     input  logic below,
     output logic pump_clk,
     output logic strobe,
@@ -17,6 +18,7 @@ module burst_ctrl (
     // -------------------------------------------------------------------------
 
     localparam logic [3:0] PERIOD_LAST  = 4'd9;
+    localparam logic [3:0] COUNT_START  = PERIOD_LAST - 4'd1;
     localparam logic [3:0] BURST_FIRST  = 4'd2;
     localparam logic [3:0] BURST_STEP   = 4'd2;
     localparam logic [3:0] BURST_LAST   = 4'd10;
@@ -25,10 +27,37 @@ module burst_ctrl (
     localparam logic [3:0] OK_SAMPLES   = 4'd8;
 
     // -------------------------------------------------------------------------
+    //  Reset and reference synchronisers
+    // -------------------------------------------------------------------------
+
+    // rst_n clears the controller at once and is released on the second clock
+    // edge after it rises. ref_good passes two flops as well. While it reads
+    // 0 the controller is held in its reset state, so no decision against an
+    // unsettled reference pumps VBB or arms vbb_ok, and its rise starts the
+    // same pump-down as a reset release.
+    logic [1:0] release_sync;
+    logic [1:0] ref_sync;
+    logic       reset_n;
+    logic       run;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            release_sync <= 2'b00;
+            ref_sync     <= 2'b00;
+        end else begin
+            release_sync <= {release_sync[0], 1'b1};
+            ref_sync     <= {ref_sync[0], ref_good};
+        end
+    end
+
+    assign reset_n = release_sync[1];
+    assign run     = ref_sync[1];
+
+    // -------------------------------------------------------------------------
     //  Phases
     // -------------------------------------------------------------------------
 
-    // PUMPDOWN runs the pump against the coarse threshold (about -1.37 V),
+    // PUMPDOWN runs the pump against the coarse threshold (about -1.38 V),
     // APPROACH takes two-clock bursts against the set point, and REGULATE
     // starts at the first below = 1 at the set point.
     typedef enum logic [1:0] {PUMPDOWN, APPROACH, REGULATE} phase_t;
@@ -38,8 +67,8 @@ module burst_ctrl (
     //  Strobe sequencer
     // -------------------------------------------------------------------------
 
-    // The count resets one short of its last value, so the first strobe
-    // after reset comes at the second clock, behind a whole coarse lead, and
+    // The count starts one short of its last value, so the first strobe
+    // comes on the second active clock, behind a whole coarse lead, and
     // strobe always equals (count == 0).
     logic [3:0] count;
     logic [3:0] count_next;
@@ -47,9 +76,12 @@ module burst_ctrl (
 
     assign count_next = (count == PERIOD_LAST) ? 4'd0 : count + 4'd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count  <= PERIOD_LAST - 4'd1;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            count  <= COUNT_START;
+            strobe <= 1'b0;
+        end else if (!run) begin
+            count  <= COUNT_START;
             strobe <= 1'b0;
         end else begin
             count  <= count_next;
@@ -63,11 +95,11 @@ module burst_ctrl (
     // The coarse threshold is raised from the clock before the strobe until
     // the sampling edge, so its step on the comparator has settled when the
     // strobe rises and the decision is latched before it falls.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             coarse <= 1'b0;
         else
-            coarse <= (phase == PUMPDOWN) && (count_next == PERIOD_LAST || count_next == 4'd0);
+            coarse <= run && (phase == PUMPDOWN) && (count_next == PERIOD_LAST || count_next == 4'd0);
     end
 
     // -------------------------------------------------------------------------
@@ -83,8 +115,14 @@ module burst_ctrl (
     logic [3:0] patient;
     logic       enable;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            phase        <= PUMPDOWN;
+            burst_length <= BURST_FIRST;
+            remaining    <= 4'd0;
+            patient      <= 4'd0;
+            enable       <= 1'b0;
+        end else if (!run) begin
             phase        <= PUMPDOWN;
             burst_length <= BURST_FIRST;
             remaining    <= 4'd0;
@@ -145,8 +183,13 @@ module burst_ctrl (
     assign band_sample = sample && (phase != PUMPDOWN);
     assign in_band     = below ? armed : (quiet < LOOK_BACK);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            armed       <= 1'b0;
+            quiet       <= LOOK_BACK;
+            in_band_run <= 4'd0;
+            vbb_ok      <= 1'b0;
+        end else if (!run) begin
             armed       <= 1'b0;
             quiet       <= LOOK_BACK;
             in_band_run <= 4'd0;

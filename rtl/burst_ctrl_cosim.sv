@@ -6,13 +6,14 @@
 
 // ivlng lists ports by vector, so each direction is one bus
 module burst_ctrl_cosim (
-    input  wire [2:0] inputs,
+    input  wire [3:0] inputs,
     output wire [3:0] outputs
 );
 
     burst_ctrl controller (
-        .clk      (inputs[2]),
-        .rst_n    (inputs[1]),
+        .clk      (inputs[3]),
+        .rst_n    (inputs[2]),
+        .ref_good (inputs[1]),
         .below    (inputs[0]),
         .pump_clk (outputs[3]),
         .strobe   (outputs[2]),
