@@ -111,6 +111,66 @@ each block took 3 to 46 s at tt with low passives (doc/crossings.rst). .ci/run p
 of everything it ran. In the clean-clone run of section 1 that line read 0, because `times` ran in a subshell of
 a pipeline; the script now writes it to a file first.
 
+### 1.4 Model
+
+model/ holds a real-number SystemVerilog model of the analog top, run by Icarus: each pump stage an open-circuit
+voltage behind an output resistance updated at every pump clock, VNEG1 and VBB as charges on their capacitors, the
+divider as its ratio and the comparator as a threshold with its offset and its coarse shift. burst_ctrl runs inside
+it unchanged. The bench model (tools/model.py) fits the parameters at its corner from block runs of the extracted
+core (benches/model_core.sp, VNEG1 and VBB held at two levels each) and of the comparator
+(benches/model_comparator.sp), runs the model power-up, then its own transistor powerup at 100 nA, and prints the
+error of the model's pump-down time. The figures below are from `signoff sim signoff/kabnegbiaspump.toml model
+--corner tt,ss_cold,ff_hot --samples 0` on this machine (model, fitted to the extracted core and the schematic
+comparator).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Pump-down error, model against transistors (%), limit 15 | 1.67 | 5.17 | 15.19, missed |
+| Pump-down, model / transistors (us) | 7.30 / 7.18 | 12.40 / 11.79 | 5.20 / 6.13 |
+| vbb_ok rise after VBB enters the band, model (us) | 14.6 | 14.5 | 14.7 |
+| Stage 1 line: intercept (V) / resistance (kohm) | -2.06 / 311 | -1.72 / 426 | -1.66 / 159 |
+| Stage 2 output resistance (kohm) | 174 | 266 | 148 |
+| Comparator trip at the tap (mV), row comparator_offset, limit +/- 2 | -0.28 | -0.44 | -0.97 |
+| Coarse threshold at VBB (V) | -1.375 | -1.393 | -1.360 |
+| CPU time of the bench (s) | 150 | 207 | 122 |
+
+At ff_hot the transistor comparator reads its coarse decision with VBB at -1.327 V, 33 mV above the threshold
+that the block run fits, so the transistor pump-down ends in two-clock bursts and the model is 15.2 % fast. The
+cause is not found yet (doc/failures/model_fit.rst), and the row stands in signoff/pending. The planted fault
+comparator_pair_unequal (one device of the tap side of the input pair 3 um wide in place of 4 um, a deliberate
+test bug) moves the fitted trip to -3.28 mV at tt, which comparator_offset catches.
+
+The model gives the records that are too long for transistors. `make records` runs 1 ms of regulation at each
+corner's fitted parameters, with the comparator's input-referred noise as a seeded Gaussian offset on each
+decision (0.39, 0.31 and 0.49 mV rms at the tap, estimates from the .noise run of comparator_noise). The table
+gives the figures of `tools/model.py records` on the fits above (model). Long bursts are bursts of more than two
+clocks in the 1 ms.
+
+| Corner, load | Ripple (mV) | Duty | Supply current (uA) | Long bursts |
+|---|---|---|---|---|
+| tt, 0 nA | 43.3 | 0.029 | 0.68 | 0 |
+| tt, 100 nA | 47.6 | 0.057 | 1.17 | 0 |
+| tt, 300 nA | 86.8 | 0.114 | 2.17 | 140 |
+| ss_cold, 0 nA | 31.6 | 0.051 | 0.84 | 0 |
+| ss_cold, 100 nA | 56.5 | 0.095 | 1.44 | 5 |
+| ss_cold, 300 nA | 60.9 | 0.181 | 2.64 | 280 |
+| ff_hot, 0 nA | 54.0 | 0.020 | 0.89 | 0 |
+| ff_hot, 100 nA | 56.9 | 0.043 | 1.37 | 0 |
+| ff_hot, 300 nA | 65.9 | 0.088 | 2.32 | 0 |
+
+The model's ripple runs above that of the transistor regulate (35.8 mV at tt, section 1), because stage 1 is
+fitted as a straight line over the pump-down range, which lets VNEG1 fall too far between bursts. The ripple and
+the long bursts of the records are therefore not transistor figures; the supply current at tt with 100 nA (1.17 uA)
+is close to the transistor figure (1.11 uA).
+
+### 1.5 Controller layout
+
+flow/run.sh takes burst_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the slow and fast
+Liberty, a 5 % derate and the 10 MHz clock (doc/burst_ctrl_flow.rst). The bench flow of
+`signoff sim signoff/kabnegbiaspump.toml flow` gave 0 routing, DRC and antenna violations, a setup slack of
+37.33 ns (slow corner) and a hold slack of 0.178 ns (fast corner), with 172 cells, 1968 um2 of cell area and
+about 100 CPU-s for one run.
+
 ## 2. Operation
 
 The controller runs in three phases, so that the pump-down ends close to the set point wherever the crossing falls in
@@ -183,11 +243,13 @@ The table lists the project's folders.
 | netlist/ | clock_driver, pump_stage1, pump_stage2 (with its level shifter), divider, comparator; pump_core (the drawn block, including its three sub-blocks) and kabnegbiaspump |
 | layout/ | One Magic script per drawn cell: clock_driver, pump_stage1, pump_stage2, and pump_core, which places and wires them |
 | rtl/ | burst_ctrl.sv and its d_cosim wrapper |
+| model/ | Real-number SystemVerilog model of the analog top and its top with burst_ctrl |
+| flow/ | The OpenROAD flow script of burst_ctrl, its settings and constraints |
 | benches/ | ngspice decks: powerup, regulate, overshoot, stress stimulus, the core bench, the block benches and the bench-side controller harness; blocks.toml and whole.toml for the runs outside sign-off |
-| tools/ | measure.py (figures of the whole-circuit benches), stress.py (terminal stress and substrate n+ nodes), npn.py (start-up with the deep-n-well NPNs), plot.py, layout_png.py, require.sh |
+| tools/ | measure.py (figures of the whole-circuit benches), stress.py (terminal stress and substrate n+ nodes), npn.py (start-up with the deep-n-well NPNs), model.py (model fit, bench and records), logic.py (the Icarus benches), flow_report.py (flow figures), datasheet.py, plot.py, layout_png.py, require.sh |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement tools, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, the crossing runs and the notes on each design failure met (doc/failures/) |
+| doc/ | the datasheet (generated by `make datasheet`), design review, the crossing runs, burst_ctrl and its flow, and the notes on each design failure met (doc/failures/) |
 
 ## 6. Use
 
@@ -206,9 +268,16 @@ writes doc/pump_core_layout.png. `make blocks` runs every block bench at the thr
 `make crossings` the crossing runs of doc/crossings.rst, `make npn` the start-up with the deep-n-well NPNs, and
 `make noise` the comparator noise estimate and regulation with a random offset for each decision.
 
+`make model CORNER=tt` fits the model at one corner from block runs of the extracted core and the comparator, runs
+it and the transistor power-up, and prints the parameters and the figures. `make records` runs the 1 ms model
+records at the three corners. `make logic` runs the Icarus testbenches of burst_ctrl and the OpenROAD flow
+(`make flow` alone runs the flow). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off
+runs and the model records, and runs `make test` first where there are no sign-off results.
+
 ## 7. Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout, OpenROAD, Yosys
+and the OpenROAD flow scripts (FLOW_HOME), the sky130A PDK
 under PDK_ROOT, Python 3 with NumPy, pytest and Matplotlib, the klayout Python module ($PYTHON_EXE) for the layout
 picture, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the specification
 at the three corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
