@@ -97,8 +97,12 @@ divider and comparator as schematics; the runs are named in the README.
 =====  ====================================================  ========  ===================================================  ==================================================
 ID     Failing case                                          Severity  Fix                                                  Test or run, and result
 =====  ====================================================  ========  ===================================================  ==================================================
-T1     vbb_ok follows the loop, not the band, when VREF is   serious   A reference-good input to burst_ctrl, or a coarse    Not built yet, listed (logic). It comes with the
-       still rising after reset release                                absolute check of VBB                                logic bench around the model
+T1     vbb_ok follows the loop, not the band, when VREF is   serious   Input ref_good through two flops holds burst_ctrl    logic (Icarus, model at tt): 0 failed checks
+       still rising after reset release                                as in reset and restarts it from PUMPDOWN; rst_n     with the reference rising after reset release
+                                                                       released through two flops                           and 25 reference losses; reset test 0 unknown
+                                                                                                                            outputs. powerup_ref_ramp (extracted core, tt,
+                                                                                                                            VREF over 200 us): vbb_ok rose 15.37 us after
+                                                                                                                            VBB entered the band, at -1.493 V
 T2     Switch-gate nesting measured only with ideal nested   minor     Measure the four margins on the real path            margins (whole core extracted, ss_cold, in
        pulses                                                                                                               pump-down): ga on 23.0 ns after p rises, off
                                                                                                                             8.6 ns before p falls; gb on 25.1 ns after p

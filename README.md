@@ -55,7 +55,7 @@ comparator as schematics. `make sim CORNER=tt` wrote it (tools/plot.py), and it 
 threshold ends the pump-down near -1.38 V, two-clock bursts bring VBB to the set point, and vbb_ok rises once VBB
 has been sampled in band eight times after the first below = 1 and 0. vbb_ok shows 0.35 V during the first 0.5 us:
 the bench's bridge drives the co-simulated controller's unknown outputs at half the supply until its first input
-event, and the reset behaviour of burst_ctrl is part of the logic benches, which are not built yet.
+event. The Icarus reset test finds no unknown output once reset is asserted.
 
 ### 1.1 Figures outside the sign-off runs
 
@@ -193,17 +193,30 @@ cell, so it never glitches and always stops low.
 ## 3. Ports
 
 The analog top and the controller have separate supplies, so that the analog current is measured alone.
+doc/burst_ctrl.rst gives the controller's sequencing and timing in full.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdda, gnd | supply | Analog supply 1.1 to 1.3 V and ground |
 | vref | input | 0.75 V reference |
 | vbb | output | Body-bias output, -1.50 V, 20 pF load |
-| pump_clk | input | Gated 10 MHz clock from burst_ctrl |
-| strobe | input | Comparator clock from burst_ctrl, high for one clock in ten |
-| coarse | input | Raises the comparator's threshold to about -1.38 V at VBB, from burst_ctrl during pump-down |
-| below | output | Comparator decision, 1 when VBB is below the threshold |
-| vbb_ok | output of burst_ctrl | 1 once VBB regulates |
+| clk | input of burst_ctrl | 10 MHz clock |
+| rst_n | input of burst_ctrl | Reset, asserted asynchronously and released through two flops |
+| ref_good | input of burst_ctrl | 1 once VREF has settled; it must stay 0 while VREF rises. While it is 0 the controller is held as in reset, with no pump clock and vbb_ok at 0 |
+| pump_clk | burst_ctrl to the analog top | Gated 10 MHz clock |
+| strobe | burst_ctrl to the analog top | Comparator clock, high for one clock in ten |
+| coarse | burst_ctrl to the analog top | Raises the comparator's threshold to about -1.38 V at VBB during pump-down |
+| below | analog top to burst_ctrl | Comparator decision, 1 when VBB is below the threshold, sampled on the edge that ends the strobe clock |
+| vbb_ok | output of burst_ctrl | 1 once VBB regulates in band |
+
+The first pump pulse comes 550 ns after the later of the reset release and the rise of ref_good. With VREF rising
+over 200 us after the reset release and ref_good rising once it has settled (powerup_ref_ramp, tt, 100 nA,
+extracted core, `make ref_ramp`), vbb_ok rose at 228.45 us, 15.37 us after VBB entered the band, with VBB at
+-1.493 V, and stayed below 1 uV before. The Icarus testbench around the model (bench logic, row logic_failures)
+checks the strobe, the bursts, the gated clock, vbb_ok against the band, load steps, the reference ramp and 25
+reference losses, and the reset test (row logic_reset_unknowns) asserts rst_n at eleven points of operation; both
+gave 0 on the model's tt parameters (`make logic_benches`). The planted fault vbb_ok_early_arm (vbb_ok armed
+without waiting for below to return to 0, a deliberate test bug) gave 360 failed checks.
 
 ## 4. Layout
 
@@ -242,7 +255,7 @@ The table lists the project's folders.
 |---|---|
 | netlist/ | clock_driver, pump_stage1, pump_stage2 (with its level shifter), divider, comparator; pump_core (the drawn block, including its three sub-blocks) and kabnegbiaspump |
 | layout/ | One Magic script per drawn cell: clock_driver, pump_stage1, pump_stage2, and pump_core, which places and wires them |
-| rtl/ | burst_ctrl.sv and its d_cosim wrapper |
+| rtl/ | burst_ctrl.sv and its d_cosim wrapper; its Icarus testbenches are benches/burst_ctrl_tb.sv and benches/burst_ctrl_reset_tb.sv |
 | model/ | Real-number SystemVerilog model of the analog top and its top with burst_ctrl |
 | flow/ | The OpenROAD flow script of burst_ctrl, its settings and constraints |
 | benches/ | ngspice decks: powerup, regulate, overshoot, stress stimulus, the core bench, the block benches and the bench-side controller harness; blocks.toml and whole.toml for the runs outside sign-off |
@@ -270,8 +283,8 @@ writes doc/pump_core_layout.png. `make blocks` runs every block bench at the thr
 
 `make model CORNER=tt` fits the model at one corner from block runs of the extracted core and the comparator, runs
 it and the transistor power-up, and prints the parameters and the figures. `make records` runs the 1 ms model
-records at the three corners. `make logic` runs the Icarus testbenches of burst_ctrl and the OpenROAD flow
-(`make flow` alone runs the flow). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off
+records at the three corners. `make logic` runs the Icarus testbenches of burst_ctrl (`make logic_benches`) and the OpenROAD flow
+(`make flow`). `make ref_ramp` runs the power-up with a slow reference. `make datasheet` writes doc/datasheet.md and its plots from the last sign-off
 runs and the model records, and runs `make test` first where there are no sign-off results.
 
 ## 7. Tools
