@@ -14,7 +14,9 @@ netlists clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
 which the extraction of the drawn core supplies to the whole-circuit
 benches, so the pump figures of sections 3 to 5 are those of a lighter
 circuit than the layout. The whole-circuit runs of section 6 simulate the
-extracted core, with the divider and the comparator as schematics.
+extracted core, with the divider and the comparator as schematics, and
+burst_ctrl as it stood before its reference-good input and reset
+synchroniser were added; they have not been repeated since.
 
 1. Crossings
 ------------

@@ -107,9 +107,10 @@ T2     Switch-gate nesting measured only with ideal nested   minor     Measure t
        pulses                                                                                                               pump-down): ga on 23.0 ns after p rises, off
                                                                                                                             8.6 ns before p falls; gb on 25.1 ns after p
                                                                                                                             falls, off 9.7 ns before p rises (2 ns needed)
-T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time; the
-                                                                       has two whole cycles; every run ends when its        figure of the clean-clone run is in the README
-                                                                       figures are taken; no row or sample count eased
+T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time: 123.7
+                                                                       has two whole cycles; every run ends when its        CPU-min on a clean clone of c980cdd, with the
+                                                                       figures are taken; regulate on the trapezoidal       extracted core, DRC, LVS, the model, logic and
+                                                                       rule; no row or sample count eased                   flow benches and the example command
 T4     Pump-down overshoot depends on where the crossing     serious   Coarse threshold (comparator replica input lifted    Rows pumpdown_lowest (powerup, every corner and
        falls in the strobe period, -1.679 V at ff_hot                  about 40 mV during pump-down), eight pump clocks in  load) and pumpdown_lowest_worst (overshoot, pump
                                                                        ten, then two-clock bursts up to the set point       clock held 0 to 7 clocks, ff_hot, no load), both
@@ -134,5 +135,9 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
                                                                                                                             ff_hot. regulate_offset (extracted core, ff_hot,
                                                                                                                             300 nA, seeded offset of 0.99 mV rms for each
                                                                                                                             decision): ripple 62.1 mV, VBB -1.477 to
-                                                                                                                            -1.539 V, within 80 mV
+                                                                                                                            -1.539 V, within 80 mV. Model records of 1 ms
+                                                                                                                            with the estimated noise: long bursts at tt and
+                                                                                                                            ss_cold with 300 nA (140 and 280). Open: the
+                                                                                                                            sign-off regulate at tt with 300 nA holds a
+                                                                                                                            four-clock burst, 70.6 mV, 9.4 mV of margin
 =====  ====================================================  ========  ===================================================  ==================================================

@@ -28,6 +28,21 @@ def test_worst_against_min_is_least(values):
     assert datasheet.worst(LOW, values) == -1.61
 
 
+BOTH = {"name": "comparator_offset", "min": -2, "max": 2}
+
+
+@pytest.mark.parametrize("values", [[-0.5, 1.5], [1.5, -0.5]])
+def test_worst_against_both_is_nearest_limit(values):
+    assert datasheet.worst(BOTH, values) == 1.5
+    assert datasheet.margin(BOTH, 1.5) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values", [[-1.8, 1.0], [1.0, -1.8]])
+def test_worst_against_both_low_side(values):
+    assert datasheet.worst(BOTH, values) == -1.8
+    assert datasheet.margin(BOTH, -1.8) == pytest.approx(0.2)
+
+
 def test_worst_without_limit_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.worst({"name": "bare"}, [1.0])

@@ -21,32 +21,43 @@ The clock driver and both stages form the pump core, which is drawn in Magic fro
 ## 1. Results
 
 The table gives the figures of the whole circuit from `signoff run signoff/kabnegbiaspump.toml`, run by `.ci/run`
-on a clean clone of commit 4963322 (SIGNOFF OPEN: every row below met except the substrate row, and the model,
-logic and flow rows not built yet, all on the pending list). The pump core is the extracted layout (capacitance
-only); the divider and the comparator are schematics, and burst_ctrl is co-simulated in Icarus, so signoff labels
-each status "met on the schematic". Each cell gives the worst value over loads of 0 and 300 nA, and at 100 nA
-where the row names it (supply current, final error at tt). The mismatch rows use 16 fixed-seed samples at each
-corner and load, and their figure is the mean plus or minus three sigma.
+on a clean clone of commit c980cdd (SIGNOFF OPEN: every row met except model_agreement at ff_hot and the substrate
+row, both on the pending list). The pump core is the extracted layout (capacitance only); the divider and the
+comparator are schematics, and burst_ctrl is co-simulated in Icarus, so signoff labels each status "met on the
+schematic". Each cell gives the worst value over loads of 0 and 300 nA, and at 100 nA where the row names it
+(supply current, final error at tt). The mismatch rows use 16 fixed-seed samples at each corner and load, and their
+figure is the mean plus or minus three sigma. doc/datasheet.md gives every row with its margin.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VBB highest in regulation (V) | at most -1.35 | -1.482 | -1.485 | -1.487 | regulate |
-| VBB lowest in regulation (V) | at least -1.65 | -1.530 | -1.525 | -1.542 | regulate |
-| VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.439 | -1.436 | -1.442 | regulate, 16 samples |
-| VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.603 | -1.586 | -1.577 | regulate, 16 samples |
-| Ripple, peak to peak (mV) | at most 80 | 35.8 | 37.8 | 50.4 | regulate |
-| Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.113 | | | regulate |
+| VBB highest in regulation (V) | at most -1.35 | -1.480 | -1.483 | -1.485 | regulate |
+| VBB lowest in regulation (V) | at least -1.65 | -1.551 | -1.535 | -1.541 | regulate |
+| VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.440 | -1.441 | -1.442 | regulate, 16 samples |
+| VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.597 | -1.574 | -1.573 | regulate, 16 samples |
+| Ripple, peak to peak (mV) | at most 80 | 70.6 | 38.0 | 50.5 | regulate |
+| Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.137 | | | regulate |
 | Pump-down from 0 V to -1.35 V (us) | at most 50, stretch 25 at ss_cold | 7.28 | 12.39 | 7.08 | powerup |
 | vbb_ok rise after VBB enters the band (us) | at least 0 | 15.6 | 16.3 | 14.8 | powerup |
-| Final VBB error from power-up (mV) | at most 150 | 49.2 (26.5 at 100 nA) | 27.6 | 39.9 | powerup |
-| Lowest VBB from power-up (V) | at least -1.65 | -1.549 | -1.549 | -1.540 | powerup |
+| Final VBB error from power-up (mV) | at most 150 | 49.2 (26.4 at 100 nA) | 28.8 | 39.9 | powerup |
+| Lowest VBB from power-up (V) | at least -1.65 | -1.549 | -1.535 | -1.540 | powerup |
 | Lowest VBB at the worst position of the crossing (V) | at least -1.65 | | | -1.536 | overshoot, pump clock held 0 to 7 clocks, no load |
-| Largest voltage across a 1.8 V device (V) | at most 1.98 | 1.550 | 1.337 | 1.762 | stress |
-| Lowest n+ diffusion in the substrate (V) | at least 0 | -0.133 | -0.142 | -0.118 | stress, missed, pending |
+| Largest voltage across a 1.8 V device (V) | at most 1.98 | 1.557 | 1.337 | 1.760 | stress |
+| Lowest n+ diffusion in the substrate (V) | at least 0 | -0.133 | -0.142 | -0.117 | stress, missed, pending |
+| Model pump-down error against transistors (%) | at most 15 | 1.67 | 5.16 | 15.20 | model, missed at ff_hot, pending |
+| vbb_ok rise after VBB enters the band, model (us) | at least 0 | 14.6 | 14.5 | 14.7 | model |
+| Comparator trip at the tap, fitted (mV) | -2 to 2 | -0.28 | -0.44 | -0.97 | model |
+| Failed checks of the logic testbench | 0 | 0 | | | logic (Icarus, model at tt) |
+| Unknown outputs after reset | 0 | 0 | | | logic |
+| Routing, DRC and antenna violations of burst_ctrl | 0 | 0 | | | flow |
+| Setup / hold slack of burst_ctrl, slow and fast corners (ns) | at least 0 | 41.57 / 0.109 | | | flow |
 
-The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core pump-down row and the
-layout fault), and the planted circuit fault divider_long_unit was caught by function_tt. It took 1315 s of wall
-time on 8 cores.
+At tt with 300 nA the regulate run landed on a limit cycle with a four-clock burst after two decisions of 0 in a
+row, which steps VBB by 44 mV, so its ripple is 70.6 mV against 35.8 mV in the run of commit 4963322 (Gear
+integration, controller without the reference-good input), where the cycle held two-clock bursts only. The row is
+met with 9.4 mV of margin. The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core
+pump-down row and the layout fault), and the three planted faults of signoff/kabnegbiaspump.toml
+(divider_long_unit, comparator_pair_unequal, vbb_ok_early_arm) were each caught. `.ci/run` took 1405 s of wall
+time on 8 cores and printed 121.97 min of user and 1.71 min of system CPU time, 123.7 min in all.
 
 ![powerup at tt](doc/powerup_tt.png)
 
@@ -108,8 +119,8 @@ ngspice thread, measured on this machine with /usr/bin/time) was 72 s for core, 
 regulate (with the trapezoidal rule; 44 s with Gear), 129 s for stress and 87 s for overshoot (no load, pump clock
 not held). Regulate at ss_cold with 300 nA is the slowest regulate run, 71 s with Gear. The shortest block bench of
 each block took 3 to 46 s at tt with low passives (doc/crossings.rst). .ci/run prints the user and system CPU time
-of everything it ran. In the clean-clone run of section 1 that line read 0, because `times` ran in a subshell of
-a pipeline; the script now writes it to a file first.
+of everything it ran: 123.7 min in the clean-clone run of section 1, against a budget of 150 min. The model
+bench took 150, 207 and 122 CPU-s at tt, ss_cold and ff_hot, the flow about 100 CPU-s and the logic bench 3 CPU-s.
 
 ### 1.4 Model
 
@@ -158,10 +169,12 @@ clocks in the 1 ms.
 | ff_hot, 100 nA | 56.9 | 0.043 | 1.37 | 0 |
 | ff_hot, 300 nA | 65.9 | 0.088 | 2.32 | 0 |
 
-The model's ripple runs above that of the transistor regulate (35.8 mV at tt, section 1), because stage 1 is
-fitted as a straight line over the pump-down range, which lets VNEG1 fall too far between bursts. The ripple and
-the long bursts of the records are therefore not transistor figures; the supply current at tt with 100 nA (1.17 uA)
-is close to the transistor figure (1.11 uA).
+The model's ripple runs above that of the transistor regulate at every corner and load (for example 86.8 against
+70.6 mV at tt with 300 nA, and 43.3 against 38.3 mV at tt with no load), because stage 1 is fitted as a straight
+line over the pump-down range, which lets VNEG1 fall too far between bursts. The ripple and the long bursts of the
+records are therefore model figures only. They agree with the transistor runs in one respect: at tt and ss_cold
+with 300 nA the loop sits near the point where four-clock bursts appear. The supply current at tt with 100 nA
+(1.17 uA) is close to the transistor figure (1.14 uA).
 
 ### 1.5 Controller layout
 
@@ -169,7 +182,8 @@ flow/run.sh takes burst_ctrl through the kit's stock OpenROAD flow on sky130_fd_
 Liberty, a 5 % derate and the 10 MHz clock (doc/burst_ctrl_flow.rst). The bench flow of
 `signoff sim signoff/kabnegbiaspump.toml flow` gave 0 routing, DRC and antenna violations, a setup slack of
 37.33 ns (slow corner) and a hold slack of 0.178 ns (fast corner), with 172 cells, 1968 um2 of cell area and
-about 100 CPU-s for one run.
+about 100 CPU-s for one run, on the controller before the reference-good input and the reset synchroniser were
+added. With them the clean-clone sign-off gave 41.57 ns and 0.109 ns (section 1).
 
 ## 2. Operation
 
