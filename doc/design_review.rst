@@ -140,4 +140,8 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
                                                                                                                             ss_cold with 300 nA (140 and 280). Open: the
                                                                                                                             sign-off regulate at tt with 300 nA holds a
                                                                                                                             four-clock burst, 70.6 mV, 9.4 mV of margin
+                                                                                                                            A second model fit (branch model, 93d9ce6): at
+                                                                                                                            ff_hot with 300 nA the estimated noise gives 0
+                                                                                                                            to 2 four-clock bursts a ms and up to 95 mV,
+                                                                                                                            so the factor of 2 is not shown
 =====  ====================================================  ========  ===================================================  ==================================================

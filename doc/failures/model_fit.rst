@@ -42,3 +42,22 @@ strobe and 1 at the next. A comparator run with VBB falling at 0.27 V/us, the
 pump-down rate, read 0 down to -1.3585 V (ff_hot, schematic), so the early
 decision is not the divider's response to the ramp alone. Its cause is not
 found yet, and the row stays missed at ff_hot.
+
+4. Cause found in a second fit
+------------------------------
+
+A second model, fitted on the branch model (commit 93d9ce6, not merged into
+the signed-off line), found the cause. The comparator's replica input and
+the tap start up apart, by about 127 mV at the tap at power-up, and the
+difference settles through the 5 Mohm of each side with a time constant of
+2.6 us (ss_cold) to 4.3 us (ff_hot). At the deciding strobe of the ff_hot
+pump-down the replica with coarse high still stood about 20 mV above its
+settled level, so the coarse decision came at VBB = -1.326 V. That model
+keeps the replica's start-up error as a term that settles with one time
+constant, fitted from a second, powered-up copy of the divider and
+comparator in its comparator block run, and takes stage 1's line from the
+runs with VBB held. Its bench (`signoff sim signoff/kabnegbiaspump.toml
+model --corner tt,ss_cold,ff_hot`, with a copy of burst_ctrl carrying an
+unused ref_good input) gave pump-down errors of 0.34 %, 3.04 % and 0.81 %.
+Carrying those two changes into model/ is the fix that stands open for
+model_agreement.
