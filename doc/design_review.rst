@@ -77,10 +77,11 @@ S3     Start-up forward-biases the p-wells, and the device   serious   Kit NPN b
                                                                        against its n+ nodes                                 the schematic; its results are in the README.
                                                                                                                             The forward bias at the first plate edges stays
                                                                                                                             (see the note on the stage-2 p-well at start-up)
-S4     Burst doubling gives about 80 mV of ripple, and a     serious   Burst grows by two clocks a decision (2, 4, 6, 8,    Fixed in burst_ctrl. The regulate bench takes the
-       25 us regulate run can miss the longest burst                   10); regulate runs long enough for the repeating     band edges from the first below = 1 at the set
-                                                                       pattern                                              point, ripple over two whole cycles after the
-                                                                                                                            landing, and ends when it has them
+S4     Burst doubling gives about 80 mV of ripple, and a     serious   Burst grows by two clocks a decision (2, 4, 6, 8,    Doubling removed in burst_ctrl. The regulate
+       25 us regulate run can miss the longest burst                   10); regulate ends two whole limit cycles after      bench takes the band edges from the first
+                                                                       the landing, which do not hold the larger bursts     below = 1 at the set point, ripple over two
+                                                                       of longer regulation                                 whole cycles after the landing, and ends when it
+                                                                                                                            has them
 =====  ====================================================  ========  ===================================================  ==================================================
 
 The pump-down overshoot that S1 left open is bounded by the coarse threshold
@@ -139,7 +140,7 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
                                                                                                                             with the estimated noise: long bursts at tt and
                                                                                                                             ss_cold with 300 nA (140 and 280). Open: the
                                                                                                                             sign-off regulate at tt with 300 nA holds a
-                                                                                                                            four-clock burst, 70.6 mV, 9.4 mV of margin
+                                                                                                                            four-clock burst, 70.6 mV over its two cycles.
                                                                                                                             A second model fit (branch model, 93d9ce6): at
                                                                                                                             ff_hot with 300 nA the estimated noise gives 0
                                                                                                                             to 2 four-clock bursts a ms and up to 95 mV,

@@ -112,3 +112,15 @@ def test_pending_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# header\n\nmodel   not built yet\n")
     assert datasheet.read_pending(path) == [("model", "not built yet")]
+
+
+# the window of a run-length bench goes with its rows
+
+def test_regulate_rows_name_their_window():
+    rows = {"ripple": {"name": "ripple", "figure": "regulate.ripple_pp", "max": 80, "unit": "mV",
+                       "at": {"iload": [0, 3e-7]}},
+            "pumpdown": {"name": "pumpdown", "figure": "powerup.t_pumpdown", "max": 50, "unit": "us"}}
+    values = {"ripple": {"tt": [70.6]}, "pumpdown": {"tt": [7.3]}}
+    ripple, pumpdown = datasheet.characteristics(rows, values, "kabnegbiaspump")
+    assert "iload [0, 3e-07], run ends two limit cycles after the landing |" in ripple
+    assert "limit cycles" not in pumpdown

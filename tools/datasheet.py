@@ -44,6 +44,11 @@ VIEWS = {
     "flow": "routed layout of burst_ctrl",
 }
 
+# The window of a bench whose figures depend on how long it runs
+WINDOWS = {
+    "regulate": "run ends two limit cycles after the landing",
+}
+
 RECORD_COLUMNS = ("corner", "iload_na", "ripple_mv", "duty", "idd_ua", "long_bursts")
 
 
@@ -212,6 +217,8 @@ def characteristics(rows, values, config):
             raise DatasheetError(f"{name}: bench {bench} has no view")
         about = row.get("about", name)
         condition = ", ".join(f"{key} {value}" for key, value in row.get("at", {}).items())
+        if bench in WINDOWS:
+            condition = ", ".join(part for part in (condition, WINDOWS[bench]) if part)
         found = values.get(name)
         if not found:
             lines.append(f"| {about} | {condition} | {limit_text(row)} |  |  |  |  | not measured | {view} ({config}) |")
@@ -247,7 +254,10 @@ def write(out, core_lines, whole_lines, records, pending):
     text = [TEMPLATE_HEAD.replace("COMMIT", commit())]
     text.append("The table gives the worst value of each row at each corner over its loads and samples, and the "
                 "least margin to the limit over the corners, from the last sign-off runs of the two "
-                "configurations. The view names what was simulated.\n")
+                "configurations. The view names what was simulated. The regulate run ends two whole limit "
+                "cycles after the landing, and its ripple and supply current are taken over those two cycles. "
+                "Longer regulation reaches larger bursts, so the regulate figures and margins do not bound the "
+                "ripple of long regulation.\n")
     text.append("| Row | Condition | Limit | tt | ss_cold | ff_hot | Least margin | State | View |")
     text.append("|---|---|---|---|---|---|---|---|---|")
     text.extend(core_lines + whole_lines)

@@ -34,7 +34,7 @@ figure is the mean plus or minus three sigma. doc/datasheet.md gives every row w
 | VBB lowest in regulation (V) | at least -1.65 | -1.551 | -1.535 | -1.541 | regulate |
 | VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.440 | -1.441 | -1.442 | regulate, 16 samples |
 | VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.597 | -1.574 | -1.573 | regulate, 16 samples |
-| Ripple, peak to peak (mV) | at most 80 | 70.6 | 38.0 | 50.5 | regulate |
+| Ripple, peak to peak, two limit cycles after the landing (mV) | at most 80 | 70.6 | 38.0 | 50.5 | regulate |
 | Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.137 | | | regulate |
 | Pump-down from 0 V to -1.35 V (us) | at most 50, stretch 25 at ss_cold | 7.28 | 12.39 | 7.08 | powerup |
 | vbb_ok rise after VBB enters the band (us) | at least 0 | 15.6 | 16.3 | 14.8 | powerup |
@@ -51,10 +51,13 @@ figure is the mean plus or minus three sigma. doc/datasheet.md gives every row w
 | Routing, DRC and antenna violations of burst_ctrl | 0 | 0 | | | flow |
 | Setup / hold slack of burst_ctrl, slow and fast corners (ns) | at least 0 | 41.57 / 0.109 | | | flow |
 
-At tt with 300 nA the regulate run landed on a limit cycle with a four-clock burst after two decisions of 0 in a
-row, which steps VBB by 44 mV, so its ripple is 70.6 mV against 35.8 mV in the run of commit 4963322 (Gear
-integration, controller without the reference-good input), where the cycle held two-clock bursts only. The row is
-met with 9.4 mV of margin. The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core
+The ripple and the supply current of regulate are taken over the two whole limit cycles that follow the landing
+from -1.40 V, and the highest and lowest VBB from the landing to the end of those cycles, where the run ends.
+Longer regulation reaches larger bursts than that window holds, so these figures do not bound the ripple of long
+regulation. At tt with 300 nA the window held a four-clock burst after two
+decisions of 0 in a row, which steps VBB by 44 mV, so its ripple is 70.6 mV against 35.8 mV in the run of commit
+4963322 (Gear integration, controller without the reference-good input), where the window held two-clock bursts
+only. The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core
 pump-down row and the layout fault), and the three planted faults of signoff/kabnegbiaspump.toml
 (divider_long_unit, comparator_pair_unequal, vbb_ok_early_arm) were each caught. `.ci/run` took 1405 s of wall
 time on 8 cores and printed 121.97 min of user and 1.71 min of system CPU time, 123.7 min in all.

@@ -47,18 +47,18 @@ The rows are judged at the three corners below, with a load of 20 pF and a resis
 
 ## 4. Electrical characteristics
 
-The table gives the worst value of each row at each corner over its loads and samples, and the least margin to the limit over the corners, from the last sign-off runs of the two configurations. The view names what was simulated.
+The table gives the worst value of each row at each corner over its loads and samples, and the least margin to the limit over the corners, from the last sign-off runs of the two configurations. The view names what was simulated. The regulate run ends two whole limit cycles after the landing, and its ripple and supply current are taken over those two cycles. Longer regulation reaches larger bursts, so the regulate figures and margins do not bound the ripple of long regulation.
 
 | Row | Condition | Limit | tt | ss_cold | ff_hot | Least margin | State | View |
 |---|---|---|---|---|---|---|---|---|
 | core alone, continuous 10 MHz clock, VBB from 0 V to -1.35 V into 20 pF and 400 nA at -1.5 V | iload 4e-07 | at most 50 us | 5.731 | 9.639 | 4.077 | 40.36 | met | extracted (pump_core) |
-| VBB in regulation, highest value, ripple included | iload [0, 3e-07] | at most -1.35 V | -1.48 | -1.483 | -1.485 | 0.1299 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| VBB in regulation, lowest value, ripple included | iload [0, 3e-07] | at least -1.65 V | -1.55 | -1.535 | -1.541 | 0.09955 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| VBB highest value under mismatch, mean + 3 sigma | iload [0, 3e-07] | at most -1.35 V | -1.44 | -1.441 | -1.442 | 0.08962 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| VBB lowest value under mismatch, mean - 3 sigma | iload [0, 3e-07] | at least -1.65 V | -1.597 | -1.574 | -1.578 | 0.05294 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| VBB ripple in regulation, peak to peak | iload [0, 3e-07] | at most 80 mV | 70.58 | 38.03 | 50.53 | 9.418 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| analog supply current in regulation, 100 nA load, logic excluded | iload 1e-07 | at most 2.6 uA | 1.137 |  |  | 1.463 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
-| analog supply current, stretch goal | iload 1e-07 | at most 1.2 uA | 1.137 |  |  | 0.06251 | met (stretch) | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| VBB in regulation, highest value, ripple included | iload [0, 3e-07], run ends two limit cycles after the landing | at most -1.35 V | -1.48 | -1.483 | -1.485 | 0.1299 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| VBB in regulation, lowest value, ripple included | iload [0, 3e-07], run ends two limit cycles after the landing | at least -1.65 V | -1.55 | -1.535 | -1.541 | 0.09955 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| VBB highest value under mismatch, mean + 3 sigma | iload [0, 3e-07], run ends two limit cycles after the landing | at most -1.35 V | -1.44 | -1.441 | -1.442 | 0.08962 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| VBB lowest value under mismatch, mean - 3 sigma | iload [0, 3e-07], run ends two limit cycles after the landing | at least -1.65 V | -1.597 | -1.574 | -1.578 | 0.05294 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| VBB ripple in regulation, peak to peak | iload [0, 3e-07], run ends two limit cycles after the landing | at most 80 mV | 70.58 | 38.03 | 50.53 | 9.418 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| analog supply current in regulation, 100 nA load, logic excluded | iload 1e-07, run ends two limit cycles after the landing | at most 2.6 uA | 1.137 |  |  | 1.463 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
+| analog supply current, stretch goal | iload 1e-07, run ends two limit cycles after the landing | at most 1.2 uA | 1.137 |  |  | 0.06251 | met (stretch) | extracted core, schematic divider and comparator (kabnegbiaspump) |
 | pump-down from 0 V to -1.35 V | iload [0, 3e-07] | at most 50 us | 7.284 | 12.39 | 7.082 | 37.61 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
 | pump-down at the slow corner, stretch goal | iload [0, 3e-07] | at most 25 us |  | 12.39 |  | 12.61 | met (stretch) | extracted core, schematic divider and comparator (kabnegbiaspump) |
 | vbb_ok rise after VBB first enters the band | iload [0, 3e-07] | at least 0 us | 15.62 | 16.26 | 14.82 | 14.82 | met | extracted core, schematic divider and comparator (kabnegbiaspump) |
