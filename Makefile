@@ -139,6 +139,7 @@ crossings: rtl extract
 	signoff sim $(BLOCK_CONFIG) level_shifter_long --corner ss_cold,ss_cold_high_vdd $(CROSS_FLAGS) --out build/crossings/level_shifter_long
 	signoff sim $(BLOCK_CONFIG) core --corner sf,fs,tt $(CROSS_FLAGS) --out build/crossings/core
 	signoff sim $(WHOLE) powerup stress --corner ss_hot_high_vdd,ss_cold_high_vdd --at iload=0,300e-9 --samples 0 -j 2 --out build/crossings/whole
+	signoff sim $(WHOLE) stress_settled --corner ss_cold_high_vdd,ff_cold_high_vdd --at iload=300e-9 --samples 0 -j 2 --out build/crossings/settled
 	signoff sim $(WHOLE) powerup --corner ss_cold --samples 8 -j 2 --out build/crossings/startup_mismatch
 	signoff sim $(WHOLE) margins --corner ss_cold --samples 0 --out build/crossings/margins
 

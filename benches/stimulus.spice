@@ -5,7 +5,9 @@
 * Set by the deck: tramp (supply ramp), vref_start, vref_delay and vref_end
 * (the reference holds vref_start until vref_delay, then ramps to 0.75 V at
 * vref_end), tgood (ref_good rise, once VREF has settled) and trelease (reset
-* release).
+* release). A deck may also set supply_start, the supplies' level at the
+* operating point (0 V unless set).
+.param supply_start = 0
 
 * The kit's poly resistor model can overflow in the first Newton steps of the
 * operating point (seen in a mismatch sample at ss_cold), so the operating
@@ -16,8 +18,8 @@
 .options noopiter method=gear
 
 * supplies; the controller has its own so that idd is the analog current alone
-vvdda   vdda   0 pwl(0 0 {tramp} {vdd})
-vvlogic vlogic 0 pwl(0 0 {tramp} {vdd})
+vvdda   vdda   0 pwl(0 {supply_start} {tramp} {vdd})
+vvlogic vlogic 0 pwl(0 {supply_start} {tramp} {vdd})
 
 * reference through 10 kohm
 vvref vref_source 0 pwl(0 {vref_start} {vref_delay} {vref_start} {vref_end} 0.75)

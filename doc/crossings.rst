@@ -9,14 +9,18 @@ pairing leaves out: slow transistors at the high supply, fast transistors at
 the low supply, typical transistors against both passive corners, and the
 skew corners for the plate phases that stage 1 and the well pump depend on.
 Every block figure below is from the schematic (``--schematic``), with the
-leaf netlists of commit 78318e3 as ``make crossings`` runs them. In those
-netlists clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
+leaf netlists of commit 78318e3 as ``make crossings`` runs them, except the
+stage-2 and core figures of sections 3.3, 4 and 5, which were taken again
+once the level-shifter restores became thick devices. In those netlists
+clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
 which the extraction of the drawn core supplies to the whole-circuit
 benches, so the pump figures of sections 3 to 5 are those of a lighter
 circuit than the layout. The whole-circuit runs of section 6 simulate the
 extracted core, with the divider and the comparator as schematics, and
 burst_ctrl as it stood before its reference-good input and reset
-synchroniser were added; they have not been repeated since.
+synchroniser were added. Only the stress runs and the settled-start runs
+were made since, with the present burst_ctrl and the thick level-shifter
+restores.
 
 1. Crossings
 ------------
@@ -64,6 +68,7 @@ comparator    comparator_trip          46.4 s    the first five
 ``make crossings`` runs every figure of this document from the project's
 root: the testbenches above at their crossings, the long level-shifter run,
 the core testbench at the skew corners, powerup and stress at two crossings,
+stress from a settled supply at two crossings,
 powerup under eight mismatch samples at ss_cold, and the margins run. The
 option -j sets only how many runs go in parallel. Each long level-shifter
 run takes about 12 CPU-min.
@@ -130,7 +135,7 @@ ss_hot_high_vdd, 2.024 V between A and B, occurs only at the first plate edge
 (2 ns into the run), when A is lifted to +0.93 V before its input PMOS clamps
 it while B falls. It belongs to the testbench's start with full supply and
 stiff plates on nodes that carry no wire estimate. The whole circuit, with
-the extracted core, gives 1.656 V at the same crossing
+the extracted core, gives 1.579 V at the same crossing
 (section 6). At ss_cold_high_vdd the margin is 1 mV.
 
 3.3 Stage 2 and its level shifters
@@ -146,11 +151,11 @@ Crossing          Rise     Fall     Current  Rise     Fall     Current  Result
                   PW2 0 V  PW2 0 V  PW2 0 V  -2.4 V   -2.4 V   -2.4 V
 ================  =======  =======  =======  =======  =======  =======  ======
 Target            <= 3     <= 3     <= 0.3   <= 3     <= 3     <= 0.3
-ss_cold_high_vdd  0.981    0.705    0.108    1.089    0.735    0.201    pass
-ss_hot_high_vdd   0.910    0.600    0.092    0.999    0.633    0.207    pass
-ff_cold_low_vdd   1.060    0.757    0.092    1.198    0.792    0.183    pass
-tt_low_passives   0.967    0.676    0.101    1.078    0.710    0.194    pass
-tt_high_passives  0.964    0.679    0.101    1.070    0.711    0.195    pass
+ss_cold_high_vdd  0.991    0.709    0.108    1.100    0.741    0.201    pass
+ss_hot_high_vdd   0.920    0.604    0.091    1.009    0.637    0.206    pass
+ff_cold_low_vdd   1.073    0.764    0.092    1.211    0.799    0.183    pass
+tt_low_passives   0.978    0.682    0.101    1.088    0.715    0.194    pass
+tt_high_passives  0.976    0.684    0.101    1.082    0.717    0.195    pass
 ================  =======  =======  =======  =======  =======  =======  ======
 
 The stage2_out testbench holds VNEG1 at -vdda and VBB at -1.50 V and drives
@@ -164,11 +169,11 @@ Crossing          Current   PW2     Gap     Nesting  Dip      Result
                   (uA)      (V)     (ns)    (ns)     (V)
 ================  ========  ======  ======  =======  =======  ======
 Target                              >= 3    >= 2     listed
-ss_cold_high_vdd  5.78      -2.464  10.4    4.25     0.183    pass
-ss_hot_high_vdd   7.47      -2.488  10.4    4.36     0.152    pass
-ff_cold_low_vdd   3.68      -2.084  10.4    4.19     0.158    pass
-tt_low_passives   4.73      -2.273  10.4    4.27     0.173    pass
-tt_high_passives  6.11      -2.300  10.3    4.27     0.138    pass
+ss_cold_high_vdd  5.78      -2.463  10.4    4.24     0.184    pass
+ss_hot_high_vdd   7.47      -2.488  10.4    4.35     0.152    pass
+ff_cold_low_vdd   3.68      -2.084  10.4    4.18     0.158    pass
+tt_low_passives   4.73      -2.272  10.4    4.27     0.173    pass
+tt_high_passives  6.11      -2.299  10.4    4.27     0.138    pass
 ================  ========  ======  ======  =======  =======  ======
 
 The gap and nesting here are the source spacing less the shifter delay, so
@@ -185,7 +190,7 @@ Crossing  VBB (V)   PW2 (V)   -1.6 V    Result
 ========  ========  ========  ========  ======
 Target    <= -1.6
 sf        -2.388    -2.297    4.51      pass
-fs        -2.387    -2.268    4.56      pass
+fs        -2.387    -2.269    4.56      pass
 ========  ========  ========  ========  ======
 
 3.4 Divider
@@ -283,16 +288,16 @@ Crossing          Period  Rise (ns)  Kicked    Rest (mV)  PW2     VNEG1   Result
                                      gate (V)             (V)     (V)
 ================  ======  =========  ========  =========  ======  ======  ======
 Target                    <= 3
-ss_cold           12 us   1.79       -0.478    -1.76      -1.776  -0.835  pass
-ss_cold           50 us   1.79       -0.478    -1.60      -1.822  -0.859  pass
-ss_cold_high_vdd  12 us   0.85       -0.554    -0.25      -2.060  -0.917  pass
-ss_cold_high_vdd  50 us   0.85       -0.553    -0.26      -2.093  -0.935  pass
+ss_cold           12 us   1.81       -0.479    -1.81      -1.775  -0.835  pass
+ss_cold           50 us   1.82       -0.479    -1.66      -1.822  -0.859  pass
+ss_cold_high_vdd  12 us   0.87       -0.556    -0.25      -2.058  -0.917  pass
+ss_cold_high_vdd  50 us   0.87       -0.551    -0.26      -2.091  -0.935  pass
 ================  ======  =========  ========  =========  ======  ======  ======
 
-The cascode gate does not drift. Its kicked level and its rest level are the
-same at 12 us and at 50 us within a millivolt, and the rise delay is
-unchanged, against the 3 ns of the design review of the architecture (R2,
-R10).
+The cascode gate does not drift. Its kicked level is the same at 12 us and
+at 50 us within 5 mV and its rest level within a millivolt, and the rise
+delay moves by at most 0.01 ns, against the 3 ns of the design review of
+the architecture (R2, R10).
 
 5. Core at the skew corners
 ---------------------------
@@ -306,9 +311,9 @@ was run at sf and fs with tt as reference. The table gives the pump-down to
 Corner    Pump-down      Open VBB      Open VNEG1
           (us)           (V)           (V)
 ========  =============  ============  ============
-tt        5.62           -2.343        -1.149
-sf        5.52           -2.335        -1.140
-fs        6.37           -2.342        -1.148
+tt        5.62           -2.337        -1.142
+sf        5.52           -2.334        -1.139
+fs        6.37           -2.346        -1.151
 ========  =============  ============  ============
 
 Stage 1 and the well pump work at both skew corners. The pump-down at fs is
@@ -332,7 +337,7 @@ Lowest VBB from power-up (V)           >= -1.65  -1.541           -1.554        
 Final VBB error (mV)                   <= 150    40.6             53.8              pass
 vbb_ok rise after VBB is in band (us)  >= 0      14.2             16.4              pass
 vbb_ok falls after its first rise      0         0                0                 pass
-Largest pair of a 1.8 V device (V)     <= 1.98   1.656            1.699             pass
+Largest pair of a 1.8 V device (V)     <= 1.98   1.579            1.602             pass
 Largest body forward bias (V)          listed    0.713            0.809
 Lowest substrate n+ (V)                >= 0      -0.103           -0.163            miss
 =====================================  ========  ===============  ================  ======
@@ -342,7 +347,22 @@ edges (2.36 us), which the pending list holds (wells). The lowest substrate
 n+ is the plate net pb at ss_cold_high_vdd (2.81 us) and the middle node of
 the clock driver's phase-B NAND stack at ss_hot_high_vdd; the note on the
 plate net below ground gives the cause, and the substrate row stands in
-signoff/pending.
+signoff/pending. The largest pair is that of a stage-1 device at
+ss_hot_high_vdd and of the comparator's strobe delay at ss_cold_high_vdd;
+it was taken again with the thick level-shifter restores (see the note on
+the level shifter start from a settled supply).
+
+The same stress from a settled supply (stress_settled, operating point at
+full supply, controller released at 1 us, 300 nA) gives the largest pair
+below, on a stage-1 device at both crossings.
+
+=====================================  ========  ================  ================  ======
+Figure                                 Limit     ss_cold_high_vdd  ff_cold_high_vdd  Result
+=====================================  ========  ================  ================  ======
+Largest pair of a 1.8 V device (V)     <= 1.98   1.626             1.706             pass
+=====================================  ========  ================  ================  ======
+
+ff_cold_high_vdd is fast transistors at 1.3 V and 0 C with high passives.
 
 Powerup was also run under eight mismatch samples at ss_cold with 300 nA
 (startup_mismatch). Every sample started and regulated: pump-down 12.10 to
@@ -365,7 +385,7 @@ from working.
   step of its trip (section 3.5), listed in signoff/pending (crossings).
 - stage1 prints 2.024 V across A and B at ss_hot_high_vdd, at the first plate
   edge of its own start, on a netlist without wire estimates. The whole
-  circuit at that crossing, with the extracted core, stays at 1.656 V.
+  circuit at that crossing, with the extracted core, stays at 1.579 V.
 - The comparator's latch nodes dip 51 to 81 mV below ground at every
   crossing, and in the whole circuit pb and the clock driver's NAND stacks
   reach -0.10 to -0.16 V (substrate row, pending).

@@ -240,18 +240,23 @@ mos xbuffer3_p3 pthin 4    0.15 12.4 $prow 0 topc 0
 mos xpullup     pthin 1.68 0.15 15.0 $prow 0 topc 0
 rect nwell 0.945 33.55 16.2 39.84
 
-# pw2 devices in the upper row, the cascode in the ring n-well above them
+# pw2 devices in the upper row, the cascode in the ring n-well above them.
+# The kick restore shares a ring side with the clear restore, and each clear
+# restore shares its inner side with the other shifter's on the axis, 2.16 um
+# apart so that their tip implants keep 0.7 um. The kick restore has no ring
+# contacts on its shared side, nor the clear restore on the axis, because two
+# contact rows 0.03 um apart would merge.
 mos xcascode_rest nthick 0.42 0.5 25.4  $upper 0 botc 0
 mos xpulldown     nthick 2    0.5 28.55 $upper 0 botc 0 nf 2
-mos xkick_rest    nthin  0.84 0.15 31.4 $upper 0 botc 0
-mos xclear_rest   nthin  0.42 0.15 33.45 $upper 0 botc 0
+mos xkick_rest    nthick 1.26 0.5 31.76 $upper 0 botc 0 grc 0
+mos xclear_rest   nthick 0.42 0.5 33.92 $upper 0 botc 0 grc 0
 mos xcascode      pthick 1.26 0.5 28.155 32.65 0 topc 0
 
 # couplers
 mim xkick_cap     14.23 23.6 h 10
 mim xcascode_kick 23.2  33.0  h 2
 mim xcascode_hold 23.2  36.6  h 2
-mim xclear_cap    32.03 34.5  0 3 5.5
+mim xclear_cap    31.78 34.75 0 3.5 6
 
 # sources to rings
 foreach name {xbuffer1_n xbuffer2_n xbuffer3_n1 xbuffer3_n2 xbuffer1_p xbuffer2_p xbuffer3_p1 xbuffer3_p2 xbuffer3_p3 xpullup} {
@@ -259,8 +264,8 @@ foreach name {xbuffer1_n xbuffer2_n xbuffer3_n1 xbuffer3_n2 xbuffer1_p xbuffer2_
 }
 tie xpulldown s1 rl
 tie xpulldown s2 rr
-tie xkick_rest sr rr
 tie xclear_rest sl rl
+hwire metal1 $upper [px xkick_rest sr] [px xclear_rest rl] 0.23
 
 # gnd: strap from the rail, buffer rings
 vwire metal1 0.25 0.5 29.3 0.3
@@ -378,7 +383,7 @@ hwire metal4 $kicky 19.0 29.7 0.44
 set cleary 29.4
 vwire metal1 [px xkick_rest gt] [py xkick_rest gt] $cleary 0.2
 via1 [px xkick_rest gt] $cleary
-hwire metal2 $cleary [px xkick_rest gt] 34.45 0.3
+hwire metal2 $cleary 31.4 34.45 0.32
 hwire metal1 $upper [px xclear_rest sr] 34.45 0.23
 vwire metal1 34.45 $upper $cleary 0.2
 via1 34.45 $cleary

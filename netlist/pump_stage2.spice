@@ -53,15 +53,16 @@ xkick_cap   kick         kick_drive   sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 2
 * kick restore while the input is high
 * Clear is restored by the partner shifter's clear, which is high while this
 * input is low. A restore keyed to this shifter's own kick locked up at
-* start-up, when pw2 fell faster than the kick followed it. Both restores
-* are thin devices in pw2, whose 0.7 V threshold at ss_cold lies well under
-* the clear swing. Each sees about the kick swing (1.25 V at ff_hot) in
-* regulation, and up to 1.75 V while pw2 falls under a floating kick at
-* start-up.
-xkick_rest  kick         clear        pw2   pw2   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ settles kick within the 40 ns phase
-xclear_cap  clear        clear_drive  sky130_fd_pr__cap_mim_m3_1 w=3 l=5.5   $ 34 fF, clear swings about 0.9 vdda
-xclear_rest clear        partner_clear pw2  pw2   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* start-up, when pw2 fell faster than the kick followed it. Kick and clear
+* have no DC path but these restores to pw2, so after a long stop of the
+* clock both rest at pw2 whatever the input, and the first edges then swing
+* them apart by twice their coupled swing. Both restores are therefore thick,
+* and their gate drive is only the clear swing (about 0.95 V at ss_cold), on
+* which their current rises steeply.
+xkick_rest  kick         clear        pw2   pw2   sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=0.5
++ ad=0.37 as=0.37 pd=3.1 ps=3.1                                    $ kick within 50 mV of pw2 10 ns into the phase at ss_cold
+xclear_cap  clear        clear_drive  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=6   $ 43 fF, clear swings about 0.85 vdda
+xclear_rest clear        partner_clear pw2  pw2   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, restore only
 
 .ends level_shifter
