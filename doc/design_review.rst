@@ -124,7 +124,7 @@ T5     Comparator side nodes dip to -0.5 V, below dips to    minor     Side rese
                                                                                                                             driver's NAND stacks, listed
 T6     Conditions never run                                  minor     Crossing runs outside CI                             make crossings, in the crossings document:
                                                                                                                             stress (extracted core) at ss, 1.3 V, 0 C
-                                                                                                                            1.699 V; powerup at ss, 1.3 V, 70 C, high
+                                                                                                                            1.602 V; powerup at ss, 1.3 V, 70 C, high
                                                                                                                             passives lowest VBB -1.541 V; 8 mismatch
                                                                                                                             samples at ss_cold start, pump-down 12.1 to
                                                                                                                             15.6 us; 50 us level-shifter run without drift;
@@ -145,4 +145,7 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
                                                                                                                             ff_hot with 300 nA the estimated noise gives 0
                                                                                                                             to 2 four-clock bursts a ms and up to 95 mV,
                                                                                                                             so the factor of 2 is not shown
+T8     Settled-supply start: the first edges put 2.06 V on   minor     Thick restores, 43 fF clear coupler                  stress_settled (extracted, 300 nA, every corner):
+       a thin kick restore at ff_hot, as kick and clear                                                                     at most 1.65 V
+       rest at PW2
 =====  ====================================================  ========  ===================================================  ==================================================

@@ -250,7 +250,7 @@ The cells are short Magic scripts, layout/clock_driver.tcl, layout/pump_stage1.t
 layout/pump_core.tcl, which place the kit's device generators and wire them by hand-written paths. `make layout`
 draws the core and runs DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and a capacitance-only
 extraction through `signoff run signoff/pump_core.toml --only drc,lvs,pex`; on this machine that gave 0 DRC errors
-in both decks and an LVS match of 117 devices. It writes the picture above, doc/pump_core_layout.png, with
+in both decks and an LVS match of 115 devices and 5 ports. It writes the picture above, doc/pump_core_layout.png, with
 tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (a deliberate test bug: stage 2
 drawn without its deep n-well, so PW2 joins the substrate) is caught by LVS in every `signoff run`.
 
