@@ -33,7 +33,7 @@ LAYOUTS     := layout/clock_driver.tcl layout/pump_stage1.tcl layout/pump_stage2
 BLOCKS  := level_shifter stage2_out stage2_startup stage1 clock_driver divider_step \
            comparator_trip comparator_undecided comparator_coarse comparator_noise
 
-.PHONY: all tools rtl gds layout extract sim model records datasheet blocks crossings npn noise ref_ramp logic logic_benches flow unit test clean
+.PHONY: all tools rtl gds layout extract sim model records datasheet blocks crossings npn noise ripple ref_ramp logic logic_benches flow unit test clean
 
 all: rtl gds
 
@@ -151,6 +151,13 @@ npn: rtl
 noise: rtl extract
 	signoff sim $(BLOCK_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --schematic --samples 0 --out build/noise/estimate
 	signoff sim $(WHOLE) regulate_offset --corner ff_hot --at iload=300e-9 --at offset_rms=$(OFFSET) --samples 0 --out build/noise/regulate
+
+# 160 us of regulation at 300 nA with each corner's comparator noise estimate
+# as a seeded offset for each decision, ripple over at least 120 us
+RIPPLE_CORNERS := tt,ss_cold,ff_hot,tt_low_passives,tt_high_passives
+
+ripple: rtl extract
+	signoff sim $(WHOLE) regulate_long --corner $(RIPPLE_CORNERS) --at iload=300e-9 --samples 0 -j 2 --out build/ripple
 
 # Power-up with VREF rising until 200 us after reset release, at tt
 ref_ramp: rtl extract

@@ -15,6 +15,9 @@ module burst_ctrl_tb;
     localparam int  LOOK_BACK    = 7;
     localparam int  OK_SAMPLES   = 8;
     localparam int  PATIENCE     = 8;
+    localparam int  BURST_FIRST  = 2;
+    localparam int  BURST_STEP   = 2;
+    localparam int  BURST_FINE   = 4;
     localparam int  BURST_LAST   = 10;
     localparam real BAND_HIGH    = -1.35;
     localparam real BAND_LOW     = -1.65;
@@ -108,6 +111,7 @@ module burst_ctrl_tb;
     phase_t phase_expected;
     int     approach_zeros;
     int     next_burst;
+    bit     hold_expected;
     bit     armed_expected;
     int     set_point_index;
     int     last_one;
@@ -119,20 +123,24 @@ module burst_ctrl_tb;
     // Burst windows, from the edge after a sample to the next sample
     bit     window_open     = 1'b0;
     int     window_expected = 0;
+    bit     window_twice    = 1'b0;
     int     window_start    = 0;
     int     pulses          = 0;
     int     windows_checked = 0;
     int     burst_seen [0:BURST_LAST];
+    int     twice_seen      = 0;
     int     samples         = 0;
 
     bit     sample_now      = 1'b0;
     int     burst_now       = 0;
+    bit     twice_now       = 1'b0;
     bit     active_now      = 1'b0;
 
     task automatic restart_expected();
         phase_expected  = PUMPDOWN;
         approach_zeros  = 0;
-        next_burst      = 4;
+        next_burst      = BURST_FIRST + BURST_STEP;
+        hold_expected   = 1'b0;
         armed_expected  = 1'b0;
         set_point_index = 0;
         last_one        = -LOOK_BACK - 1;
@@ -141,10 +149,20 @@ module burst_ctrl_tb;
         active_edges    = 0;
     endtask
 
-    // One decision of the design table: the burst that follows it, the
-    // phase, and the band rule for vbb_ok.
-    task automatic decide(input logic decision, output int burst);
+    // Burst length after one more 0
+    function automatic int grown(input int length);
+        if (length < BURST_FINE)
+            return length + 1;
+        return (length + BURST_STEP > BURST_LAST) ? BURST_LAST : length + BURST_STEP;
+    endfunction
+
+    // One decision of the design table: the burst that follows it, whether
+    // that is the second two-clock burst after a 1, the phase, and the band
+    // rule for vbb_ok.
+    task automatic decide(input logic decision, output int burst, output bit twice);
         bit in_band;
+
+        twice = 1'b0;
 
         if (phase_expected != PUMPDOWN) begin
             set_point_index++;
@@ -166,23 +184,29 @@ module burst_ctrl_tb;
             APPROACH: begin
                 if (decision) begin
                     burst          = 0;
-                    next_burst     = 2;
+                    next_burst     = BURST_FIRST;
+                    hold_expected  = 1'b1;
                     phase_expected = REGULATE;
                 end else if (approach_zeros < PATIENCE) begin
-                    burst          = 2;
+                    burst          = BURST_FIRST;
                     approach_zeros++;
                 end else begin
                     burst          = next_burst;
-                    next_burst     = (next_burst + 2 > BURST_LAST) ? BURST_LAST : next_burst + 2;
+                    next_burst     = grown(next_burst);
                 end
             end
             default: begin
                 if (decision) begin
-                    burst      = 0;
-                    next_burst = 2;
+                    burst         = 0;
+                    next_burst    = BURST_FIRST;
+                    hold_expected = 1'b1;
+                end else if (hold_expected) begin
+                    burst         = next_burst;
+                    hold_expected = 1'b0;
                 end else begin
-                    burst      = next_burst;
-                    next_burst = (next_burst + 2 > BURST_LAST) ? BURST_LAST : next_burst + 2;
+                    twice         = (next_burst == BURST_FIRST);
+                    burst         = next_burst;
+                    next_burst    = grown(next_burst);
                 end
             end
         endcase
@@ -212,7 +236,7 @@ module burst_ctrl_tb;
             if (position == 1) begin
                 sample_now = 1'b1;
                 samples++;
-                decide(below, burst_now);
+                decide(below, burst_now, twice_now);
             end
             strobe_expected = (position == 0);
         end else begin
@@ -265,11 +289,14 @@ module burst_ctrl_tb;
                 if (pulses - window_start != window_expected)
                     fail($sformatf("%0d pump pulses after a decision, expected %0d",
                                    pulses - window_start, window_expected));
-                else if (window_expected <= BURST_LAST)
+                else if (window_expected <= BURST_LAST) begin
                     burst_seen[window_expected]++;
+                    twice_seen += window_twice;
+                end
             end
             window_open     = 1'b1;
             window_expected = burst_now;
+            window_twice    = twice_now;
             window_start    = pulses;
         end
     end
@@ -443,16 +470,24 @@ module burst_ctrl_tb;
         // Every check must have had work to do
         if (windows_checked < 1000)
             fail($sformatf("only %0d burst windows checked", windows_checked));
-        for (int length = 0; length <= BURST_LAST; length += 2)
+        if (burst_seen[0] == 0)
+            fail("no decision without a burst checked");
+        for (int length = BURST_FIRST; length < BURST_LAST; length = grown(length))
             if (burst_seen[length] == 0)
                 fail($sformatf("no burst of %0d clocks checked", length));
+        if (burst_seen[BURST_LAST] == 0)
+            fail($sformatf("no burst of %0d clocks checked", BURST_LAST));
+        if (twice_seen == 0)
+            fail("no second two-clock burst after a 1 checked");
         if (ok_rises < SHORT_LOSSES + 3)
             fail($sformatf("vbb_ok rose %0d times in %0d starts", ok_rises, SHORT_LOSSES + 3));
 
         $display("logic: %0d decisions, %0d burst windows checked, vbb_ok rose %0d and fell %0d times",
                  samples, windows_checked, ok_rises, ok_falls);
-        $display("logic: bursts checked by length 0 %0d, 2 %0d, 4 %0d, 6 %0d, 8 %0d, 10 %0d",
-                 burst_seen[0], burst_seen[2], burst_seen[4], burst_seen[6], burst_seen[8], burst_seen[10]);
+        $display("logic: bursts checked by length 0 %0d, 2 %0d, 3 %0d, 4 %0d, 6 %0d, 8 %0d, 10 %0d",
+                 burst_seen[0], burst_seen[2], burst_seen[3], burst_seen[4], burst_seen[6], burst_seen[8],
+                 burst_seen[10]);
+        $display("logic: second two-clock bursts after a 1 checked %0d", twice_seen);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -80,8 +80,19 @@ PUMPDOWN  coarse      Eight in every ten, none over the strobe clock and the   F
                       sampling clock
 APPROACH  set point   Two after each 0 for the first eight decisions, then     First below = 1
                       4, 6, 8 and 10, none after a 1
-REGULATE  set point   Two after a 1, each further 0 adds two, up to ten
+REGULATE  set point   None after a 1, then 2, 2, 3, 4, 6, 8 and 10 as the 0s
+                      go on, and 10 after that
 ========  ==========  =======================================================  ====================
+
+In REGULATE the burst length after a 1 holds at two clocks for the second 0,
+then grows by one clock up to four and by two clocks after that. Under a
+heavy load the loop alternates 1 and 0, and the decision after each
+two-clock burst falls within the comparator's noise of the set point. When
+noise reads that decision as 0, the burst that follows starts at the set
+point, and two clocks step VBB through it half as far as four would. The
+slow growth keeps the bursts of a loop that needs about two clocks in each
+strobe period at three or four clocks, and a heavier load still reaches ten
+clocks after seven decisions of 0.
 
 4. Decision timing
 ------------------
@@ -124,7 +135,8 @@ Testbench              Checks
 =====================  ====================================================================
 burst_ctrl_tb          strobe, coarse and vbb_ok on every clock against the rules above;
                        the pump_clk pulses after each decision against the burst length of
-                       the table; pump_clk rising and falling only with clk; vbb_ok never
+                       the table, with at least one second two-clock burst after a 1
+                       checked; pump_clk rising and falling only with clk; vbb_ok never
                        high with VBB outside -1.65 to -1.35 V; no fall of vbb_ok through
                        load steps between 0 and 300 nA and in steady regulation at 300 nA.
                        VREF rises from 0 V to 0.75 V over 198 us after the reset release,

@@ -21,6 +21,7 @@ module burst_ctrl (
     localparam logic [3:0] COUNT_START  = PERIOD_LAST - 4'd1;
     localparam logic [3:0] BURST_FIRST  = 4'd2;
     localparam logic [3:0] BURST_STEP   = 4'd2;
+    localparam logic [3:0] BURST_FINE   = 4'd4;
     localparam logic [3:0] BURST_LAST   = 4'd10;
     localparam logic [3:0] PATIENCE     = 4'd8;
     localparam logic [2:0] LOOK_BACK    = 3'd7;
@@ -111,20 +112,29 @@ module burst_ctrl (
     // In PUMPDOWN the pump rests over the strobe and sampling clocks, so no
     // pulse lands between a decision and its effect.
     logic [3:0] burst_length;
+    logic [3:0] burst_grown;
+    logic       hold_length;
     logic [3:0] remaining;
     logic [3:0] patient;
     logic       enable;
+
+    // Next length, one clock longer below BURST_FINE and two above
+    assign burst_grown = (burst_length < BURST_FINE)   ? burst_length + 4'd1 :
+                         (burst_length == BURST_LAST)  ? BURST_LAST :
+                                                         burst_length + BURST_STEP;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase        <= PUMPDOWN;
             burst_length <= BURST_FIRST;
+            hold_length  <= 1'b0;
             remaining    <= 4'd0;
             patient      <= 4'd0;
             enable       <= 1'b0;
         end else if (!run) begin
             phase        <= PUMPDOWN;
             burst_length <= BURST_FIRST;
+            hold_length  <= 1'b0;
             remaining    <= 4'd0;
             patient      <= 4'd0;
             enable       <= 1'b0;
@@ -134,20 +144,28 @@ module burst_ctrl (
             else
                 phase    <= REGULATE;
             burst_length <= BURST_FIRST;
+            hold_length  <= 1'b1;
             remaining    <= 4'd0;
             enable       <= 1'b0;
         end else if (phase == PUMPDOWN) begin
             enable       <= (count_next != PERIOD_LAST) && (count_next != 4'd0);
         end else if (sample) begin
             // Bursts hold at two clocks for the first decisions of APPROACH,
-            // then grow as in regulation, so a light load lands within two
+            // then run 4, 6, 8 and 10, so a light load lands within two
             // clocks of the set point and a heavy one still gets the pump.
+            // In REGULATE the bursts after a 1 run 2, 2, 3, 4, 6, 8 and 10,
+            // so a 0 that comparator noise reads at the set point steps VBB
+            // through it by two clocks, not four.
             if (phase == APPROACH && patient != PATIENCE) begin
                 patient      <= patient + 4'd1;
                 burst_length <= BURST_FIRST + BURST_STEP;
+                hold_length  <= 1'b0;
                 remaining    <= BURST_FIRST - 4'd1;
             end else begin
-                burst_length <= (burst_length == BURST_LAST) ? BURST_LAST : burst_length + BURST_STEP;
+                if (hold_length)
+                    hold_length  <= 1'b0;
+                else
+                    burst_length <= burst_grown;
                 remaining    <= burst_length - 4'd1;
             end
             enable       <= 1'b1;

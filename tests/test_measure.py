@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-#  test_measure.py   known answers for the powerup and regulate figures
+#  test_measure.py   known answers for the whole-circuit figures
 # ------------------------------------------------------------------------------
 
 import pathlib
@@ -197,6 +197,84 @@ def test_regulate_without_a_fine_one_fails(tmp_path):
     table = measure.read_table(write_table(tmp_path / "r.dat", columns), measure.BENCHES["regulate"][1])
     with pytest.raises(measure.MeasureError):
         measure.regulate(table)
+
+
+# ------------------------------------------------------------------------------
+#  Regulation over the repeating pattern
+# ------------------------------------------------------------------------------
+
+def long_columns(pattern, vbb_points, four_after=None):
+    """regulate_columns with pump_clk: a burst of two clocks after every 0,
+    of four after the decision four_after, each clock 50 ns high."""
+    columns = regulate_columns(pattern, vbb_points)
+    time = columns["time"]
+    pump = np.zeros_like(time)
+    for index, value in enumerate(pattern):
+        if value:
+            continue
+        first = index * 1e-6 + 0.35e-6
+        for clock in range(4 if index == four_after else 2):
+            start = first + clock * 100e-9
+            pump = np.where((time >= start) & (time < start + 50e-9), 1.2, pump)
+    columns["pump_clk"] = pump
+    del columns["idd"]
+    return columns
+
+
+def long_figures(tmp_path, columns):
+    return measure.regulate_long(measure.read_table(write_table(tmp_path / "l.dat", columns),
+                                                    measure.BENCHES["regulate_long"][1]))
+
+
+# 1 and 0 alternate, cycle starts at 2.3 to 128.3 us; a landing dip before them
+LONG_PATTERN = [1 - index % 2 for index in range(130)]
+LONG_POINTS = [(0, -1.40), (1e-6, -1.60), (2.3e-6, -1.50), (40e-6, -1.50), (41e-6, -1.56), (42e-6, -1.50),
+               (100e-6, -1.50), (101e-6, -1.47), (102e-6, -1.50), (131e-6, -1.50)]
+
+
+def test_regulate_long_known_answer(tmp_path):
+    figures = long_figures(tmp_path, long_columns(LONG_PATTERN, LONG_POINTS, four_after=61))
+    assert figures["ripple_pp"] == pytest.approx(90.0, rel=1e-4)
+    assert figures["vbb_max"] == pytest.approx(-1.47, abs=1e-6)
+    assert figures["vbb_min"] == pytest.approx(-1.56, abs=1e-6)
+    assert figures["longest_burst"] == 4
+    assert figures["window_us"] == pytest.approx(126.0, rel=1e-3)
+    assert figures["t_regulate"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_regulate_long_extremes_and_burst_in_both_orders(tmp_path):
+    swapped = [(0, -1.40), (1e-6, -1.60), (2.3e-6, -1.50), (40e-6, -1.50), (41e-6, -1.47), (42e-6, -1.50),
+               (100e-6, -1.50), (101e-6, -1.56), (102e-6, -1.50), (131e-6, -1.50)]
+    for points, four_after in ((LONG_POINTS, 9), (swapped, 121)):
+        figures = long_figures(tmp_path, long_columns(LONG_PATTERN, points, four_after=four_after))
+        assert figures["ripple_pp"] == pytest.approx(90.0, rel=1e-4)
+        assert figures["longest_burst"] == 4
+
+
+def test_regulate_long_two_clock_bursts(tmp_path):
+    figures = long_figures(tmp_path, long_columns(LONG_PATTERN, LONG_POINTS))
+    assert figures["longest_burst"] == 2
+
+
+def test_regulate_long_needs_the_window(tmp_path):
+    columns = long_columns(LONG_PATTERN[:110], [(0, -1.40), (2.3e-6, -1.50), (111e-6, -1.50)])
+    with pytest.raises(measure.MeasureError):
+        long_figures(tmp_path, columns)
+
+
+def test_regulate_long_needs_the_pump(tmp_path):
+    columns = long_columns(LONG_PATTERN, LONG_POINTS)
+    columns["pump_clk"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        long_figures(tmp_path, columns)
+
+
+def test_regulate_long_missing_column_fails():
+    assert measure.main(["regulate_long", str(CASES / "table_missing_column.dat")]) == 1
+
+
+def test_regulate_long_garbled_row_fails():
+    assert measure.main(["regulate_long", str(CASES / "table_garbled.dat")]) == 1
 
 
 # ------------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 #  measure.py   figures of the whole-circuit benches
 # ------------------------------------------------------------------------------
-"""Figures of the powerup, regulate, overshoot and margins benches, read from an
-ngspice wrdata table.
+"""Figures of the powerup, regulate, regulate_long, overshoot and margins
+benches, read from an ngspice wrdata table.
 
 The table is written with `set wr_singlescale` and `set wr_vecnames`: one header
 line of vector names, then one row a time point.  Every figure is printed as
@@ -180,15 +180,13 @@ def decisions(table):
     return found
 
 
-def regulate(table):
-    time, vbb = table["time"], table["vbb"]
+def limit_cycles(table):
+    """Decisions at the set point as (sampling edge, below), the index of the
+    first 1 among them, and the limit-cycle starts after it.
 
-    # Regulation starts at the first below = 1 at the set point (a decision
-    # without the coarse threshold), and a limit cycle starts at each later
-    # below = 1 that follows a below = 0. The band edges are taken from that
-    # first 1 to the last cycle start, the landing from the preset included.
-    # Ripple and supply current are taken over the whole cycles after the
-    # one that the landing opens.
+    Regulation starts at the first below = 1 at the set point (a decision
+    without the coarse threshold), and a limit cycle starts at each later
+    below = 1 that follows a below = 0."""
     fine = [(at, value) for at, value, coarse in decisions(table) if not coarse]
     ones = [index for index, (_, value) in enumerate(fine) if value == 1]
     if not ones:
@@ -199,15 +197,24 @@ def regulate(table):
     if len(starts) < 2:
         raise MeasureError(f"{len(starts)} limit-cycle starts after the first below = 1 at the set point;"
                            " two are needed for one whole cycle after the landing")
+    return fine, first, starts
 
-    def span(begin, end):
-        inside = (time >= begin) & (time <= end)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError("too few points inside the limit cycles")
-        return inside
 
-    band = span(fine[first][0], starts[-1])
-    steady = span(starts[0], starts[-1])
+def span(time, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points inside the limit cycles")
+    return inside
+
+
+def regulate(table):
+    """Band edges from the first below = 1 at the set point to the last cycle
+    start, the landing from the preset included; ripple and supply current
+    over the whole cycles after the one that the landing opens."""
+    time, vbb = table["time"], table["vbb"]
+    fine, first, starts = limit_cycles(table)
+    band = span(time, fine[first][0], starts[-1])
+    steady = span(time, starts[0], starts[-1])
     idd = np.trapezoid(table["idd"][steady], time[steady]) / (time[steady][-1] - time[steady][0])
     ripple = float(np.max(vbb[steady]) - np.min(vbb[steady]))
     return {
@@ -217,6 +224,50 @@ def regulate(table):
         "idd": idd * 1e6,
         "cycles": len(starts) - 1,
         "cycle_us": (starts[-1] - starts[0]) / (len(starts) - 1) * 1e6,
+        "t_regulate": fine[first][0] * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+#  Regulation over the repeating pattern
+# ------------------------------------------------------------------------------
+
+CLOCK_PERIOD = 100e-9
+LONG_WINDOW = 120e-6
+
+
+def bursts(time, pump_clk, threshold):
+    """Clocks in each burst: rising edges of pump_clk at most 1.5 clock
+    periods apart belong to one burst."""
+    edges = crossings(time, pump_clk, threshold, rising=True)
+    lengths = []
+    for number, edge in enumerate(edges):
+        if number and edge - edges[number - 1] <= 1.5 * CLOCK_PERIOD:
+            lengths[-1] += 1
+        else:
+            lengths.append(1)
+    return lengths
+
+
+def regulate_long(table):
+    """Ripple and VBB range over the whole limit cycles after the one that the
+    landing opens, which must span at least LONG_WINDOW, and the longest
+    burst of pump clocks in them."""
+    time, vbb = table["time"], table["vbb"]
+    fine, first, starts = limit_cycles(table)
+    if starts[-1] - starts[0] < LONG_WINDOW:
+        raise MeasureError(f"whole limit cycles span {(starts[-1] - starts[0]) * 1e6:.1f} us after the landing,"
+                           f" short of {LONG_WINDOW * 1e6:.0f} us")
+    steady = span(time, starts[0], starts[-1])
+    lengths = bursts(time[steady], table["pump_clk"][steady], logic_threshold(table))
+    if not lengths:
+        raise MeasureError("the pump never runs in the limit cycles")
+    return {
+        "ripple_pp": float(np.max(vbb[steady]) - np.min(vbb[steady])) * 1e3,
+        "vbb_max": float(np.max(vbb[steady])),
+        "vbb_min": float(np.min(vbb[steady])),
+        "longest_burst": max(lengths),
+        "window_us": (starts[-1] - starts[0]) * 1e6,
         "t_regulate": fine[first][0] * 1e6,
     }
 
@@ -307,6 +358,7 @@ def margins(table):
 BENCHES = {
     "powerup": (powerup, ["time", "vbb", "pump_clk", "vbb_ok", "vlogic"]),
     "regulate": (regulate, ["time", "vbb", "strobe", "coarse", "below", "idd", "vlogic"]),
+    "regulate_long": (regulate_long, ["time", "vbb", "strobe", "coarse", "below", "pump_clk", "vlogic"]),
     "overshoot": (overshoot, ["time", "vbb", "held_clk", "strobe", "coarse", "below", "vlogic"]),
     "margins": (margins, ["time", "vdda", "p", "ga_hv", "gb_hv", "pw2"]),
 }

@@ -476,19 +476,6 @@ RECORD_COLUMNS = ["time", "vbb", "pump_clk", "vlogic", "supply_charge"]
 RECORD_FIELDS = ["corner", "iload_na", "ripple_mv", "duty", "idd_ua", "long_bursts"]
 
 
-def bursts(time, pump_clk, threshold):
-    """Clocks in each burst: rising edges of pump_clk no more than 1.5 clock
-    periods apart belong to one burst."""
-    edges = measure.crossings(time, pump_clk, threshold, rising=True)
-    lengths = []
-    for number, edge in enumerate(edges):
-        if number and edge - edges[number - 1] <= 1.5 * CLOCK_PERIOD:
-            lengths[-1] += 1
-        else:
-            lengths.append(1)
-    return lengths
-
-
 def regulation_record(table, start, end):
     """Ripple (mV), pump duty, supply current (uA) and the bursts longer than
     two clocks between start and end."""
@@ -498,7 +485,7 @@ def regulation_record(table, start, end):
                          f"not {start * 1e6:.1f} to {end * 1e6:.1f} us")
     inside = (time >= start) & (time <= end)
     threshold = 0.5 * float(np.max(table["vlogic"]))
-    lengths = bursts(time[inside], table["pump_clk"][inside], threshold)
+    lengths = measure.bursts(time[inside], table["pump_clk"][inside], threshold)
     if not lengths:
         raise ModelError("the pump never runs in the record")
     charge = np.interp([start, end], time, table["supply_charge"])
