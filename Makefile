@@ -110,11 +110,13 @@ records: rtl extract
 	done
 	$(PYTHON) tools/model.py records $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model_parameters.json)
 
-# Datasheet from the last sign-off runs of both configurations and the model
-# records. Without sign-off results, make test runs first; a sign-off that
-# fails still leaves its figures, which the datasheet marks as missed.
+# Datasheet from the last sign-off runs of both configurations, the long
+# regulation runs and the model records. Without their results, make test and
+# make ripple run first; a run that misses a row still leaves its figures,
+# which the datasheet marks as missed.
 datasheet: records
 	test -f build/signoff/kabnegbiaspump/spec/values.csv -a -f build/signoff/pump_core/spec/values.csv || $(MAKE) test || true
+	test -f build/ripple/spec/values.csv || $(MAKE) ripple || true
 	$(PYTHON) tools/datasheet.py build/model/records.csv doc/datasheet.md
 
 # ------------------------------------------------------------------------------

@@ -77,8 +77,8 @@ S3     Start-up forward-biases the p-wells, and the device   serious   Kit NPN b
                                                                        against its n+ nodes                                 the schematic; its results are in the README.
                                                                                                                             The forward bias at the first plate edges stays
                                                                                                                             (see the note on the stage-2 p-well at start-up)
-S4     Burst doubling gives about 80 mV of ripple, and a     serious   Burst grows by two clocks a decision (2, 4, 6, 8,    Doubling removed in burst_ctrl. The regulate
-       25 us regulate run can miss the longest burst                   10); regulate ends two whole limit cycles after      bench takes the band edges from the first
+S4     Burst doubling gives about 80 mV of ripple, and a     serious   Bursts grow linearly (2, 2, 3, 4, 6, 8, 10 in        Doubling removed in burst_ctrl. The regulate
+       25 us regulate run can miss the longest burst                   REGULATE, T9); regulate ends two whole cycles after  bench takes the band edges from the first
                                                                        the landing, which do not hold the larger bursts     below = 1 at the set point, ripple over two
                                                                        of longer regulation                                 whole cycles after the landing, and ends when it
                                                                                                                             has them
@@ -137,15 +137,19 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
                                                                                                                             300 nA, seeded offset of 0.99 mV rms for each
                                                                                                                             decision): ripple 62.1 mV, VBB -1.477 to
                                                                                                                             -1.539 V, within 80 mV. Model records of 1 ms
-                                                                                                                            with the estimated noise: long bursts at tt and
-                                                                                                                            ss_cold with 300 nA (140 and 280). Open: the
-                                                                                                                            sign-off regulate at tt with 300 nA holds a
-                                                                                                                            four-clock burst, 70.6 mV over its two cycles.
-                                                                                                                            A second model fit (branch model, 93d9ce6): at
-                                                                                                                            ff_hot with 300 nA the estimated noise gives 0
-                                                                                                                            to 2 four-clock bursts a ms and up to 95 mV,
-                                                                                                                            so the factor of 2 is not shown
+                                                                                                                            with the estimated noise and the bursts of T9:
+                                                                                                                            no burst over two clocks at tt with 300 nA, and
+                                                                                                                            three- and four-clock bursts at ss_cold with
+                                                                                                                            300 nA, where the load needs them. Long
+                                                                                                                            regulation with that noise: T9. A second model
+                                                                                                                            fit (branch model, 93d9ce6, earlier burst rule):
+                                                                                                                            at ff_hot with 300 nA the estimated noise gave 0
+                                                                                                                            to 2 four-clock bursts a ms and up to 95 mV, so
+                                                                                                                            the factor of 2 is not shown
 T8     Settled-supply start: the first edges put 2.06 V on   minor     Thick restores, 43 fF clear coupler                  stress_settled (extracted, 300 nA, every corner):
        a thin kick restore at ff_hot, as kick and clear                                                                     at most 1.65 V
        rest at PW2
+T9     Long regulation, tt, high passives, 300 nA: a noisy   minor     Regulate bursts 2, 2, 3, 4, 6, 8, 10                 ripple_long (make ripple, extracted, five
+       0 at the set point starts a four-clock burst, 88.5                                                                   corners): at most 64.7 mV
+       mV
 =====  ====================================================  ========  ===================================================  ==================================================

@@ -124,3 +124,23 @@ def test_regulate_rows_name_their_window():
     ripple, pumpdown = datasheet.characteristics(rows, values, "kabnegbiaspump")
     assert "iload [0, 3e-07], run ends two limit cycles after the landing |" in ripple
     assert "limit cycles" not in pumpdown
+
+
+# rows at crossings outside the three corners
+
+def test_crossings_list_only_other_corners():
+    rows = {"ripple_long": {"name": "ripple_long", "figure": "regulate_long.ripple_pp", "max": 80, "unit": "mV"}}
+    values = {"ripple_long": {"tt": [53.4], "tt_high_passives": [56.5], "tt_low_passives": [88.0]}}
+    lines = datasheet.crossings(rows, values, "whole")
+    assert len(lines) == 2
+    high = next(line for line in lines if "tt_high_passives" in line)
+    low = next(line for line in lines if "tt_low_passives" in line)
+    assert "| 56.5 | 23.5 | met |" in high
+    assert "| 88 | -8 | missed |" in low
+
+
+@pytest.mark.parametrize("values", [[56.5, 88.0], [88.0, 56.5]])
+def test_crossings_take_the_worst_sample(values):
+    rows = {"ripple_long": {"name": "ripple_long", "figure": "regulate_long.ripple_pp", "max": 80, "unit": "mV"}}
+    line, = datasheet.crossings(rows, {"ripple_long": {"fs": values}}, "whole")
+    assert "| 88 | -8 | missed |" in line

@@ -6,6 +6,7 @@
 
     build/signoff/kabnegbiaspump/spec/values.csv   whole-circuit sign-off
     build/signoff/pump_core/spec/values.csv        drawn core sign-off
+    build/ripple/spec/values.csv                   long regulation (make ripple)
     RECORDS                                        model records (CSV)
 
 with the rows, limits and units of the two configurations, the pending list,
@@ -32,11 +33,17 @@ CONFIGS = {
     "pump_core": ("signoff/pump_core.limits.toml", "signoff/pump_core.toml"),
 }
 
+# Long regulation with comparator noise, outside sign-off (make ripple)
+RIPPLE_CONFIG = "benches/whole.toml"
+RIPPLE_ROW = "ripple_long"
+RIPPLE_VALUES = "build/ripple/spec/values.csv"
+
 # The view of each bench, as the sign-off configurations set it up
 VIEWS = {
     "core": "extracted",
     "powerup": "extracted core, schematic divider and comparator",
     "regulate": "extracted core, schematic divider and comparator",
+    "regulate_long": "extracted core, schematic divider and comparator",
     "stress": "extracted core, schematic divider and comparator",
     "overshoot": "extracted core, schematic divider and comparator",
     "model": "model, fitted to extracted core and schematic comparator",
@@ -47,6 +54,7 @@ VIEWS = {
 # The window of a bench whose figures depend on how long it runs
 WINDOWS = {
     "regulate": "run ends two limit cycles after the landing",
+    "regulate_long": "at least 120 us after the landing, comparator noise",
 }
 
 RECORD_COLUMNS = ("corner", "iload_na", "ripple_mv", "duty", "idd_ua", "long_bursts")
@@ -241,6 +249,21 @@ def characteristics(rows, values, config):
     return lines
 
 
+def crossings(rows, values, config):
+    """Rows at corners outside the specification's three, one line each."""
+    lines = []
+    for name, row in rows.items():
+        view = VIEWS[row["figure"].split(".")[0]]
+        for corner, found in values.get(name, {}).items():
+            if corner in CORNERS:
+                continue
+            value = worst(row, found)
+            state = "met" if margin(row, value) >= 0 else "missed"
+            lines.append(f"| {row.get('about', name)} | {corner} | {limit_text(row)} | {value:.4g} | "
+                         f"{margin(row, value):.4g} | {state} | {view} ({config}) |")
+    return lines
+
+
 def commit():
     """Short hash of the checked-out commit, which the sign-off runs were made on."""
     try:
@@ -250,7 +273,7 @@ def commit():
     return found.stdout.strip()
 
 
-def write(out, core_lines, whole_lines, records, pending):
+def write(out, core_lines, whole_lines, records, pending, crossing_lines=()):
     text = [TEMPLATE_HEAD.replace("COMMIT", commit())]
     text.append("The table gives the worst value of each row at each corner over its loads and samples, and the "
                 "least margin to the limit over the corners, from the last sign-off runs of the two "
@@ -262,6 +285,14 @@ def write(out, core_lines, whole_lines, records, pending):
     text.append("|---|---|---|---|---|---|---|---|---|")
     text.extend(core_lines + whole_lines)
     text.append("")
+    if crossing_lines:
+        text.append("The rows below are judged at crossings of the specification's ranges as well, where the "
+                    "passives or the supply and temperature are paired otherwise than in the three corners. "
+                    "The long regulation row runs outside sign-off (`make ripple`).\n")
+        text.append("| Row | Crossing | Limit | Value | Margin | State | View |")
+        text.append("|---|---|---|---|---|---|---|")
+        text.extend(crossing_lines)
+        text.append("")
     text.append(TEMPLATE_CURVES)
     text.append("The model records give regulation over 1 ms at each corner's fitted parameters, with the "
                 "comparator's estimated noise as a random offset on each decision (model).\n")
@@ -359,8 +390,12 @@ def main(arguments):
     try:
         whole_rows = read_rows(CONFIGS["kabnegbiaspump"])
         core_rows = read_rows(CONFIGS["pump_core"])
+        ripple_rows = {name: row for name, row in read_rows([RIPPLE_CONFIG]).items() if name == RIPPLE_ROW}
+        if not ripple_rows:
+            raise DatasheetError(f"{RIPPLE_CONFIG} has no row {RIPPLE_ROW}")
         whole = read_values("build/signoff/kabnegbiaspump/spec/values.csv")
         core = read_values("build/signoff/pump_core/spec/values.csv")
+        ripple = read_values(RIPPLE_VALUES)
         records = read_records(records_path)
         pending = read_pending("signoff/pending")
         doc = pathlib.Path(out).parent
@@ -368,7 +403,9 @@ def main(arguments):
                         doc / "regulate_tt.png")
         plot_current(records, doc / "supply_current.png")
         write(out, characteristics(core_rows, core, "pump_core"),
-              characteristics(whole_rows, whole, "kabnegbiaspump"), records, pending)
+              characteristics(whole_rows, whole, "kabnegbiaspump")
+              + characteristics(ripple_rows, ripple, "whole, make ripple"), records, pending,
+              crossings(core_rows, core, "pump_core") + crossings(ripple_rows, ripple, "whole, make ripple"))
     except (DatasheetError, measure.MeasureError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

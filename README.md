@@ -197,7 +197,7 @@ the ten-clock strobe period.
 |---|---|---|---|
 | PUMPDOWN | coarse, VBB about -1.38 V | eight of every ten, none over the strobe and the sampling clock | the first below = 1 |
 | APPROACH | set point | a two-clock burst after each 0, for eight decisions, then growing by two up to ten | the first below = 1 |
-| REGULATE | set point | after a 1 the next burst is two clocks, each further 0 adds two, up to ten | |
+| REGULATE | set point | after a 1 the next two bursts are two clocks, then each further 0 gives 3, 4, 6, 8 and 10 | |
 
 During PUMPDOWN the controller raises coarse from the clock before each strobe until the sampling edge. A 26 fF MIM
 from coarse to the comparator's replica input lifts that input by about 40 mV while the comparator decides, which
@@ -296,7 +296,9 @@ what it needs, runs the example above and `make test`, and prints its CPU time.
 `make layout` draws the core and runs its DRC, LVS and extraction through `signoff run --only drc,lvs,pex`, and
 writes doc/pump_core_layout.png. `make blocks` runs every block bench at the three corners on the schematic,
 `make crossings` the crossing runs of doc/crossings.rst, `make npn` the start-up with the deep-n-well NPNs, and
-`make noise` the comparator noise estimate and regulation with a random offset for each decision.
+`make noise` the comparator noise estimate and regulation with a random offset for each decision, and `make ripple`
+160 us of regulation with 300 nA and the comparator's estimated noise at the three corners and at tt with low and
+high passives (bench regulate_long, row ripple_long of benches/whole.toml).
 
 `make model CORNER=tt` fits the model at one corner from block runs of the extracted core and the comparator, runs
 it and the transistor power-up, and prints the parameters and the figures. `make records` runs the 1 ms model
