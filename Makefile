@@ -125,12 +125,13 @@ BLOCK_CONFIG := benches/blocks.toml
 WHOLE        := benches/whole.toml
 CROSS_FLAGS  := --schematic --samples 0 -j 2
 CROSS_FIVE   := ss_cold_high_vdd,ss_hot_high_vdd,ff_cold_low_vdd,tt_low_passives,tt_high_passives
+CROSS_PARTED := ss_cold_high_passives,ff_hot_low_passives
 
 blocks: rtl
 	signoff sim $(BLOCK_CONFIG) $(BLOCKS) --corner tt,ss_cold,ff_hot --schematic --samples 0
 
 crossings: rtl extract
-	signoff sim $(BLOCK_CONFIG) clock_driver --corner $(CROSS_FIVE),sf,fs $(CROSS_FLAGS) --out build/crossings/clock_driver
+	signoff sim $(BLOCK_CONFIG) clock_driver --corner $(CROSS_FIVE),sf,fs,$(CROSS_PARTED) $(CROSS_FLAGS) --out build/crossings/clock_driver
 	signoff sim $(BLOCK_CONFIG) stage1 --corner $(CROSS_FIVE),sf,fs $(CROSS_FLAGS) --out build/crossings/stage1
 	signoff sim $(BLOCK_CONFIG) level_shifter stage2_out --corner $(CROSS_FIVE) $(CROSS_FLAGS) --out build/crossings/stage2
 	signoff sim $(BLOCK_CONFIG) stage2_startup --corner sf,fs $(CROSS_FLAGS) --out build/crossings/stage2_startup
@@ -140,7 +141,9 @@ crossings: rtl extract
 	signoff sim $(BLOCK_CONFIG) core --corner sf,fs,tt $(CROSS_FLAGS) --out build/crossings/core
 	signoff sim $(WHOLE) powerup stress --corner ss_hot_high_vdd,ss_cold_high_vdd --at iload=0,300e-9 --samples 0 -j 2 --out build/crossings/whole
 	signoff sim $(WHOLE) powerup --corner ss_cold --samples 8 -j 2 --out build/crossings/startup_mismatch
-	signoff sim $(WHOLE) margins --corner ss_cold --samples 0 --out build/crossings/margins
+	signoff sim $(WHOLE) core --corner ff_cold_low_vdd,ff_hot_low_passives --samples 0 -j 2 --out build/crossings/core_extracted
+	signoff sim $(WHOLE) powerup --corner $(CROSS_PARTED),ff_cold_low_vdd --at iload=0,300e-9 --samples 0 -j 2 --out build/crossings/parted
+	signoff sim $(WHOLE) margins --corner ss_cold,ss_hot_high_vdd,ff_cold_low_vdd,$(CROSS_PARTED) --samples 0 -j 2 --out build/crossings/margins
 
 # Deep-n-well NPNs at start-up, on the schematic (Magic does not extract them)
 npn: rtl

@@ -8,6 +8,12 @@ clock_driver testbench: plate crossing, switch-phase nesting and charge
 .param edge   = 1n
 .param bursts = 6
 
+* The kit's poly resistor model can overflow in the first Newton steps of the
+* operating point and settle on a false state of kilovolts, so the operating
+* point goes straight to gmin stepping. Gear integration, as in the core and
+* whole-circuit benches, keeps the delay nodes out of a false state.
+.options noopiter method=gear
+
 * ------------------------------------------------------------------------------
 *  Supply and clock
 * ------------------------------------------------------------------------------

@@ -248,8 +248,9 @@ set xfin      58.5
 set xnand1    4.0
 set xnand2    6.2
 set xswitch   8.4
-set xd_drv    10.6
-set xd_res    33.4
+set xd_drv    35.0
+set xd_nor    37.2
+set xd_res    46.9
 set xd_reset  55.9
 set xd_rcv    58.1
 set xd_out    60.3
@@ -481,24 +482,43 @@ foreach s {1 -1} side {a b} other {b a} {
     gate_in $s $xnand1 10.8 0.22 1
     gate_in $s $xnand2 10.8 0.22 1
 
-    # switch phase and delay driver
+    # switch phase
     inverter xg${side} outer $s $xswitch 0.42 0.84
     gate_in $s $xswitch 10.2 -0.4
-    inverter xd${side}_drv outer $s $xd_drv 0.42 0.84
-    wire2 $s [expr {$xswitch+0.22}] [expr {$xd_drv-0.4}] 10.2
-    gate_in $s $xd_drv 10.2 -0.4
 
-    # hold delay
-    resistor xd${side}_res outer $s $xd_res 10.2 5 37
-    riser2 $s [expr {$xd_drv+0.22}] 8.41 [center outer n 0.42]
-    wire2 $s [expr {$xd_drv+0.09}] 13.33 8.54
-    via1 $s 13.2 8.54
+    # Delay driver beside the resistor, a NOR of the switch phase and the own
+    # plate, both taken from their tracks: parallel NMOS sharing their gnd
+    # pad, series PMOS joined on metal1.
+    mos xd${side}_drv_n n outer $s $xd_drv 0.42 0.15
+    mos xd${side}_drv_p p outer $s $xd_drv 0.84 0.15
+    mos xd${side}_nor_n n outer $s $xd_nor 0.42 0.15
+    mos xd${side}_nor_p p outer $s $xd_nor 0.84 0.15
+    gates outer $s $xd_drv 0.42 0.84
+    gates outer $s $xd_nor 0.42 0.84
+    set cn [center outer n 0.42]
+    set cp [center outer p 0.84]
+    hrect metal1 $s [expr {$xd_drv+0.105}] [expr {$cn-0.2}] [expr {$xd_nor-0.105}] [expr {$cn+0.2}]
+    hrect metal1 $s [expr {$xd_drv+0.105}] [expr {$cp-0.2}] [expr {$xd_nor-0.105}] [expr {$cp+0.2}]
+    set xgap [expr {($xd_drv+$xd_nor)/2.0}]
+    hrect metal1 $s [expr {$xgap-0.15}] 7.5 [expr {$xgap+0.15}] $cn
+    drop p outer $s [expr {$xd_drv-0.22}] 0.84
+    drain outer $s [expr {$xd_nor+0.22}] 0.42 0.84
+    via1 $s [expr {$xd_drv-0.22}] $cn
+    riser2 $s [expr {$xd_drv-0.22}] 8.41 $cn
+    riser2 $s [expr {$xd_nor+0.22}] 8.41 $cn
+    gate_in $s $xd_drv 9.75 -0.4 1
+    gate_in $s $xd_nor 10.5 -0.4 1
+
+    # hold delay, the same snake as the plate delay
+    resistor xd${side}_res outer $s $xd_res 10.2 5 10
+    wire2 $s [expr {$xd_drv-0.35}] [expr {$xd_res-6.57}] 8.54
+    via1 $s [expr {$xd_res-6.7}] 8.54
 
     # rc node: resistor end, reset drain, receiver gate and MIM
     mos xd${side}_reset n outer $s $xd_reset 0.42 0.15
     set gr [gate_mid outer n 0.42]
-    hrect metal1 $s [expr {$xd_reset-0.145}] [expr {$gr-0.115}] [expr {$xd_reset+0.145}] 10.33
-    gate_in $s $xd_reset 10.2 0.4 1
+    hrect metal1 $s [expr {$xd_reset-0.145}] [expr {$gr-0.115}] [expr {$xd_reset+0.145}] 10.68
+    gate_in $s $xd_reset 10.5 0.4 1
     drop n outer $s [expr {$xd_reset+0.22}] 0.42
     via1 $s 52.35 11.86
     wire2 $s 52.22 [expr {$xd_reset-0.09}] 11.86
@@ -522,16 +542,27 @@ foreach s {1 -1} side {a b} other {b a} {
     wire2 $s [expr {$xd_rcv+0.22}] [expr {$xd_out-0.4}] 10.4
     gate_in $s $xd_out 10.4 -0.4
 
-    # own hold node out on the inner track, switch phase to the port and
-    # the reset gate
+    # own hold node out on the inner track, switch phase to the port
     via2 $s [expr {$xd_out+0.22}] 9.0
     riser3 $s [expr {$xd_out+0.22}] 8.25 9.0
     via2 $s [expr {$xswitch+0.22}] 9.75
     hrect metal2 $s [expr {$xswitch+0.08}] 9.56 [expr {$xswitch+0.36}] 10.2
     wire3 $s [expr {$xswitch+0.22}] 61.5 9.75
-    hrect metal3 $s [expr {$xd_reset+0.15}] 9.6 [expr {$xd_reset+0.65}] 10.45
     via2 $s 61.5 9.75
     hrect metal2 $s 61.31 9.62 $width 9.88
+
+    # Own plate from its output strap along the core lane on metal4, up to
+    # the reset gate and, clear of the MIM, to the NOR on metal3.
+    set xplate [expr {$xd_reset+0.4}]
+    set xturn  45.0
+    via2 $s 57.3 5.0
+    via3 $s 57.3 5.0
+    hrect metal4 $s [expr {$xturn-0.2}] 4.75 57.55 5.25
+    foreach x [list $xturn $xplate] {
+        hrect metal4 $s [expr {$x-0.2}] 4.75 [expr {$x+0.2}] 10.75
+        via3 $s $x 10.5
+    }
+    wire3 $s [expr {$xd_nor-0.4}] $xturn 10.5
 
     # other hold node in on the middle track to the NAND
     set xend [expr {$s > 0 ? $xhold_b : $xhold_a}]
@@ -562,7 +593,8 @@ foreach {x1 x2 d1 d2} [list \
     rect nwell $x1 [Y 1 $d1] $x2 [Y 1 $d2]
 }
 foreach s {1 -1} {
-    hrect nwell $s 2.945 10.735 11.655 13.765
+    hrect nwell $s 2.945 10.735 9.455 13.765
+    hrect nwell $s 33.945 10.735 38.255 13.765
     hrect nwell $s 57.045 10.735 61.355 13.765
 }
 

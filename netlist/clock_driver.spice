@@ -19,11 +19,12 @@ xbuf_p      clk_buf    clk_b      vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0
 * ------------------------------------------------------------------------------
 *  Plate delay
 * ------------------------------------------------------------------------------
-* Every delay is a poly resistor into a MIM capacitor, not an inverter chain.
-* Inverter delay spreads 4.6 times from ss_cold to ff_hot at these supplies,
-* while the RC is shortest at ss_cold (low resistance and capacitance) and so
-* offsets the slow logic there. The nesting margins stay near 6 ns at every
-* corner.
+* Every delay is a poly resistor into a MIM capacitor. The plate delay sets
+* how far the plates lag clk_buf, which is the margin of the switch phases'
+* off-edges. The on-edges are timed from the plates themselves (latch
+* sections), because poly resistance, MIM capacitance and transistor speed
+* vary independently and a delay counted from the clock does not track the
+* plate driver.
 xpd_drv_n   pd_drive   clk_buf    gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
 xpd_drv_p   pd_drive   clk_buf    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -103,15 +104,21 @@ xga_n       ga         phase_a_n  gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xga_p       ga         phase_a_n  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ 10 fF shifter input in well under 1 ns
 
+* The hold delay is a copy of the plate delay, started by the plate edge
+* itself. While p is high the NOR holds the drive low and the reset empties
+* the RC node, so hold_a rises one plate delay after p has fallen with ga
+* low, and every cycle starts from ground whatever state the latch held.
 xda_drv_n   da_drive   ga         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
-xda_drv_p   da_drive   ga         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xda_nor_n   da_drive   p          gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, holds the drive low while p is high
+xda_drv_p   da_nor     ga         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xda_res     da_drive   da_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=180.72 $ 1.34 Mohm, ga off to gb on, one snake of five rows
-xda_cap     da_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, ga off to gb on
-* Only the late edge of each hold signal is timed. The reset device empties
-* the RC node while its phase is high, so every cycle starts from ground.
-xda_reset   da_rc      ga         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xda_nor_p   da_drive   p          da_nor vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ in series, same width
+xda_res     da_drive   da_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=45.72   $ 340 kohm, same snake as the plate delay
+xda_cap     da_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, same as the plate delay
+xda_reset   da_rc      p          gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, empties the RC node within 1 ns
 xda_rcv_n   da_slow    da_rc      gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, least crowbar on the slow ramp
@@ -140,11 +147,15 @@ xgb_p       gb         phase_b_n  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0
 
 xdb_drv_n   db_drive   gb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, sees only the resistor
-xdb_drv_p   db_drive   gb         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xdb_nor_n   db_drive   pb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, holds the drive low while pb is high
+xdb_drv_p   db_nor     gb         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
-xdb_res     db_drive   db_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=180.72 $ 1.34 Mohm, gb off to ga on, one snake of five rows
-xdb_cap     db_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, gb off to ga on
-xdb_reset   db_rc      gb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xdb_nor_p   db_drive   pb         db_nor vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ in series, same width
+xdb_res     db_drive   db_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=45.72   $ 340 kohm, same snake as the plate delay
+xdb_cap     db_rc      gnd   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1     $ 10 fF, same as the plate delay
+xdb_reset   db_rc      pb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, empties the RC node within 1 ns
 xdb_rcv_n   db_slow    db_rc      gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, least crowbar on the slow ramp

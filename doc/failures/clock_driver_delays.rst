@@ -15,7 +15,10 @@ where the level shifter is faster. With that spread, 3 ns at ff_hot means
 Each delay is now a poly resistor (res_xhigh_po_0p35) into a 10 fF MIM
 capacitor. The corners pair low resistance and capacitance with slow
 transistors, so the RC is shortest where the logic is slowest. The margins
-then lie between 5.9 and 6.7 ns at the three corners.
+then lie between 5.9 and 6.7 ns at the three corners. That pairing does not
+hold over the specification's ranges, and the latch's hold delays are now
+started by the plates (note on the clock driver at slow transistors with
+high passives).
 
 2. Long-channel receivers
 -------------------------
