@@ -9,14 +9,18 @@ pairing leaves out: slow transistors at the high supply, fast transistors at
 the low supply, typical transistors against both passive corners, and the
 skew corners for the plate phases that stage 1 and the well pump depend on.
 Every block figure below is from the schematic (``--schematic``), with the
-leaf netlists of commit 78318e3 as ``make crossings`` runs them. In those
+leaf netlists of commit 78318e3 as ``make crossings`` runs them, except the
+clock driver's, which are from commit 3a2e4f6, where its hold delays are
+started by the plates. In those
 netlists clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
 which the extraction of the drawn core supplies to the whole-circuit
 benches, so the pump figures of sections 3 to 5 are those of a lighter
 circuit than the layout. The whole-circuit runs of section 6 simulate the
-extracted core, with the divider and the comparator as schematics, and
-burst_ctrl as it stood before its reference-good input and reset
-synchroniser were added; they have not been repeated since.
+extracted core, with the divider and the comparator as schematics. Those of
+section 6.1 ran with burst_ctrl as it stood before its reference-good input
+and reset synchroniser were added, and with the clock driver before the
+repair, and have not been repeated since. Those of section 6.2 ran on
+commit 3a2e4f6.
 
 1. Crossings
 ------------
@@ -24,26 +28,33 @@ synchroniser were added; they have not been repeated since.
 The crossings are corners of benches/blocks.toml, as listed below. Low
 passives means low resistance and low capacitance.
 
-==================  =======  ======  ====  ========
-Crossing            Process  Supply  Temp  Passives
-==================  =======  ======  ====  ========
-ss_cold_high_vdd    ss       1.3 V   0 C   low
-ss_hot_high_vdd     ss       1.3 V   70 C  high
-ff_cold_low_vdd     ff       1.1 V   0 C   low
-tt_low_passives     tt       1.2 V   27 C  low
-tt_high_passives    tt       1.2 V   27 C  high
-sf                  sf       1.2 V   27 C  typical
-fs                  fs       1.2 V   27 C  typical
-==================  =======  ======  ====  ========
+=====================  =======  ======  ====  ========
+Crossing               Process  Supply  Temp  Passives
+=====================  =======  ======  ====  ========
+ss_cold_high_vdd       ss       1.3 V   0 C   low
+ss_hot_high_vdd        ss       1.3 V   70 C  high
+ff_cold_low_vdd        ff       1.1 V   0 C   low
+tt_low_passives        tt       1.2 V   27 C  low
+tt_high_passives       tt       1.2 V   27 C  high
+sf                     sf       1.2 V   27 C  typical
+fs                     fs       1.2 V   27 C  typical
+ss_cold_high_passives  ss       1.1 V   0 C   high
+ff_hot_low_passives    ff       1.3 V   70 C  low
+=====================  =======  ======  ====  ========
 
-The same file carries tt and ss_cold as the specification defines them, for
-the long level-shifter run and for reference.
+The same file carries tt, ss_cold and ff_hot as the specification defines
+them, for the long level-shifter run and for reference. The last two
+crossings part transistor speed from the passives at the other ends of the
+supply and temperature ranges. ss_cold_high_passives stopped the clock
+driver (section 3.1) and is also a corner of signoff/pump_core.toml, so the
+core's pump-down row runs there in CI.
 
 2. Testbenches and commands
 ---------------------------
 
 The shortest testbench of each block was taken by the user CPU time of one
-``signoff sim`` run at tt_low_passives, on the netlists of commit fab0ea0.
+``signoff sim`` run at tt_low_passives, on the netlists of commit fab0ea0
+(clock_driver on commit 3a2e4f6).
 Where two testbenches of a block came within about 5 % of each other, both
 are run. stage2_startup is run at sf and fs as well, because it is the
 testbench of the well pump.
@@ -51,7 +62,7 @@ testbench of the well pump.
 ============  =======================  ========  ================================
 Block         Testbench                CPU time  Crossings run
 ============  =======================  ========  ================================
-clock_driver  clock_driver             6.9 s     all seven
+clock_driver  clock_driver             6.6 s     all nine
 pump_stage1   stage1                   3.3 s     all seven
 pump_stage2   level_shifter            10.3 s    the first five
 pump_stage2   stage2_out               10.9 s    the first five
@@ -64,7 +75,9 @@ comparator    comparator_trip          46.4 s    the first five
 ``make crossings`` runs every figure of this document from the project's
 root: the testbenches above at their crossings, the long level-shifter run,
 the core testbench at the skew corners, powerup and stress at two crossings,
-powerup under eight mismatch samples at ss_cold, and the margins run. The
+powerup under eight mismatch samples at ss_cold, and the runs of
+section 6.2 (core, powerup and margins where transistors and passives
+part). The
 option -j sets only how many runs go in parallel. Each long level-shifter
 run takes about 12 CPU-min.
 
@@ -83,24 +96,40 @@ figure that has a target.
 The clock_driver testbench loads each plate with 0.9 pF and prints the plate
 crossing, the least gap between ga and gb, the least nesting of each switch
 phase inside its plate phase, the slowest plate edge (10 to 90 %) and whether
-the driver stops with p low.
+the driver stops with p low. A switch phase is taken at the driver output
+and must rise only once its plate is above 90 %; the budget itself is set
+at the stage-2 switch gates (section 6.2). The table gives the netlists of
+commit 3a2e4f6.
 
-================  ========  ======  =======  =======  =======  ======
-Crossing          Plates    Gap     Nesting  Edge     Stopped  Result
-================  ========  ======  =======  =======  =======  ======
-Target            0.5       >= 3    >= 2              1
-ss_cold_high_vdd  0.467     14.5    4.45     2.02     1        pass
-ss_hot_high_vdd   0.590     23.1    6.56     2.10     1        pass
-ff_cold_low_vdd   0.469     13.9    4.42     2.41     1        pass
-tt_low_passives   0.536     13.4    4.17     2.08     1        pass
-tt_high_passives  0.537     23.5    6.76     2.08     1        pass
-sf                0.401     14.5    4.42     2.52     1        pass
-fs                0.633     22.4    4.79     2.38     1        pass
-================  ========  ======  =======  =======  =======  ======
+=====================  ========  ======  =======  =======  =======  ======
+Crossing               Plates    Gap     Nesting  Edge     Stopped  Result
+=====================  ========  ======  =======  =======  =======  ======
+Target                 0.5       >= 3    >= 2              1
+ss_cold_high_vdd       0.467     10.2    3.58     2.02     1        pass
+ss_hot_high_vdd        0.590     14.2    6.06     2.11     1        pass
+ff_cold_low_vdd        0.469     10.2    3.15     2.42     1        pass
+tt_low_passives        0.536     9.60    3.36     2.08     1        pass
+tt_high_passives       0.537     14.8    5.93     2.08     1        pass
+sf                     0.402     10.5    3.05     2.52     1        pass
+fs                     0.633     12.4    4.80     2.38     1        pass
+ss_cold_high_passives  0.376     23.5    7.43     5.01     1        pass
+ff_hot_low_passives    0.597     6.85    2.60     1.58     1        pass
+=====================  ========  ======  =======  =======  =======  ======
 
 The plate crossing is a share of vdda, and times are in ns. It has no
 tolerance of its own. It moves farthest at sf (0.40) and fs (0.63), where the
 core testbench pumps as well as at tt (section 5), so it is marked as met.
+
+With the driver before the repair this testbench passed at
+ss_cold_high_passives (10.4 ns of nesting), while the extracted core
+stopped there: the schematic carries none of the 4.3 fF of wiring on each
+hold RC node, and with it hold_b rose after clk_buf had fallen, so ga never
+rose (failure note on the clock driver at slow transistors with high
+passives). Each hold delay is now the plate delay's own RC, started when
+its plate falls, so gap and nesting are smaller than before (13.4 to
+23.5 ns of gap and 4.17 to 6.76 ns of nesting at the first seven
+crossings) and track the plates at every crossing. The least nesting is
+2.60 ns at ff_hot_low_passives.
 
 3.2 Stage 1
 ~~~~~~~~~~~
@@ -299,23 +328,28 @@ R10).
 
 The plate crossing moves farthest at the skew corners, so the core testbench
 (pump_core clocked continuously at 10 MHz into 20 pF and 400 nA, schematic)
-was run at sf and fs with tt as reference. The table gives the pump-down to
--1.35 V and the open-circuit levels.
+was run at sf and fs with tt as reference, on commit 3a2e4f6. The table
+gives the pump-down to -1.35 V and the open-circuit levels.
 
 ========  =============  ============  ============
 Corner    Pump-down      Open VBB      Open VNEG1
           (us)           (V)           (V)
 ========  =============  ============  ============
-tt        5.62           -2.343        -1.149
-sf        5.52           -2.335        -1.140
-fs        6.37           -2.342        -1.148
+tt        5.61           -2.338        -1.142
+sf        5.56           -2.344        -1.147
+fs        6.37           -2.346        -1.151
 ========  =============  ============  ============
 
 Stage 1 and the well pump work at both skew corners. The pump-down at fs is
-13 % longer than at tt and far inside the 50 us of the specification.
+13 % longer than at tt and far inside the 50 us of the specification. With
+the clock driver before the repair the same runs gave 5.62, 5.52 and
+6.37 us.
 
 6. Whole circuit at crossings, extracted core
 ---------------------------------------------
+
+6.1 High supply
+~~~~~~~~~~~~~~~
 
 The design review of the first build (T4) asks for the pump-down overshoot
 at ss transistors, 1.3 V, 70 C and high passives, and the stress of the
@@ -349,17 +383,66 @@ Powerup was also run under eight mismatch samples at ss_cold with 300 nA
 15.64 us (sigma 1.15 us), vbb_ok 20.8 to 22.7 us after VBB entered the band,
 final error 28.1 to 44.6 mV, no vbb_ok fall, lowest VBB -1.562 V.
 
-The margins run (ss_cold, in pump-down, extracted core) measures the four
-switch-gate margins on the real path, from the plate edges p and pb to
-ga_hv and gb_hv at the stage-2 switch gates: ga on 23.0 ns after p rises,
-ga off 8.6 ns before p falls, gb on 25.1 ns after p falls, gb off 9.7 ns
-before p rises, against 2 ns.
+6.2 Transistor speed against passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock driver's delays are poly RC and its logic is not, so the whole
+circuit was run where the two part: slow transistors with high passives and
+fast transistors with low passives, each at both ends of the supply and
+temperature ranges. benches/whole.toml holds rows on the pump-down
+(crossing_pumpdown) and on the four switch-gate margins at these crossings.
+The runs are ``signoff sim benches/whole.toml powerup --corner C --at
+iload=L`` with no load and with 300 nA, on commit 3a2e4f6, and the table
+gives the worst over the two loads.
+
+=====================================  ========  ===========  ===========  ==========  ===========  ======
+Figure                                 Limit     ss, 1.1 V,   ss, 1.3 V,   ff, 1.1 V,  ff, 1.3 V,   Result
+                                                 0 C, high    70 C, high   0 C, low    70 C, low
+=====================================  ========  ===========  ===========  ==========  ===========  ======
+Pump-down to -1.35 V (us)              <= 50     10.24        5.47         9.72        6.36         pass
+Lowest VBB from power-up (V)           >= -1.65  -1.537       -1.538       -1.530      -1.554       pass
+Final VBB error (mV)                   <= 150    36.2         38.1         26.7        53.5         pass
+vbb_ok rise after VBB is in band (us)  >= 0      17.3         10.5         16.6        14.7         pass
+vbb_ok falls after its first rise      0         0            0            0           0            pass
+=====================================  ========  ===========  ===========  ==========  ===========  ======
+
+With the clock driver before the repair, powerup at ss, 1.1 V, 0 C and high
+passives with no load never reached the band: VBB was at -0.42 V after
+60 us and vbb_ok never rose.
+
+The margins run (``signoff sim benches/whole.toml margins``, in pump-down,
+no load) measures the four switch-gate margins on the real path, from the
+plate edges p and pb to ga_hv and gb_hv at the stage-2 switch gates, and
+the table gives them with the least time that each switch gate is high
+(ns, limit 2 ns for the margins).
+
+=====================  =====  ======  =====  ======  ======  ======
+Corner                 ga on  ga off  gb on  gb off  ga_hv   gb_hv
+                                                     high    high
+=====================  =====  ======  =====  ======  ======  ======
+ss_cold                16.1   8.7     17.0   9.8     25.0    22.6
+ss_cold_high_passives  20.8   13.4    21.7   15.3    14.9    13.4
+ss_hot_high_vdd        11.5   8.5     11.7   8.7     29.6    29.2
+ff_cold_low_vdd        9.4    5.9     9.9    6.5     34.1    33.4
+ff_hot_low_passives    6.0    4.1     6.2    4.2     39.7    39.2
+=====================  =====  ======  =====  ======  ======  ======
+
+Before the repair the margins were 23.0, 8.6, 25.1 and 9.7 ns at ss_cold
+and 12.6, 4.1, 12.9 and 4.1 ns at ff_hot_low_passives, and at
+ss_cold_high_passives ga never rose. The off-edges are unchanged; the
+on-edges now follow the plates. The core testbench (``benches/whole.toml
+core``, 400 nA) pumped down in 7.72 us at ff_cold_low_vdd and 5.01 us at
+ff_hot_low_passives, and in 8.14 us at ss_cold_high_passives
+(signoff/pump_core.toml).
 
 7. Open items
 -------------
 
-The crossings leave the following items open. None of them stops a block
-from working.
+Slow transistors with high passives at 1.1 V and 0 C stopped the clock
+driver on the extracted core until its hold delays were started by the
+plates (section 3.1). That crossing is now a corner of the core's sign-off
+configuration. On commit 3a2e4f6 no crossing run stops a block, and the
+crossings leave the following items open.
 
 - comparator_trip reads one extra 1 and 0 at ff_cold_low_vdd within one
   step of its trip (section 3.5), listed in signoff/pending (crossings).
@@ -370,5 +453,8 @@ from working.
   crossing, and in the whole circuit pb and the clock driver's NAND stacks
   reach -0.10 to -0.16 V (substrate row, pending).
 - The block testbenches run schematics without wire estimates; the block
-  crossings have not been run on the extracted core, only powerup, stress
-  and margins have.
+  crossings have not been run on the extracted core, only core, powerup,
+  stress and margins have.
+- The long level-shifter runs (section 4), stress and mismatch start-up
+  (section 6.1) and the blocks other than the clock driver ran with the
+  clock driver before the repair and have not been repeated.
