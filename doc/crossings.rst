@@ -8,21 +8,15 @@ is also run once, outside CI, at the crossings of those ranges that the
 pairing leaves out: slow transistors at the high supply, fast transistors at
 the low supply, typical transistors against both passive corners, and the
 skew corners for the plate phases that stage 1 and the well pump depend on.
-Every block figure below is from the schematic (``--schematic``), with the
-leaf netlists of commit 78318e3 as ``make crossings`` runs them, except the
-stage-2 figures of sections 3.3 and 4, which were taken again once the
-level-shifter restores became thick devices, and the clock driver's and
-those of section 5, which are from commit 3a2e4f6, where the clock driver's
-hold delays are started by the plates. In those
-netlists clock_driver, pump_stage1 and pump_stage2 carry no wire estimates,
-which the extraction of the drawn core supplies to the whole-circuit
-benches, so the pump figures of sections 3 to 5 are those of a lighter
-circuit than the layout. The whole-circuit runs of section 6 simulate the
-extracted core, with the divider and the comparator as schematics. Those of
-section 6.1 ran with burst_ctrl as it stood before its reference-good input
-and reset synchroniser were added, and with the clock driver before the
-repair, except the stress and settled-start runs, which ran with the thick
-level-shifter restores. Those of section 6.2 ran on commit 3a2e4f6.
+Every figure below is from commit 317e141, with the clock driver's hold
+delays started by the plates, the thick level-shifter restores and the
+regulation bursts 2, 2, 3, 4, 6, 8 and 10, as ``make crossings`` runs them.
+Block figures are from the schematic (``--schematic``). In those netlists
+clock_driver, pump_stage1 and pump_stage2 carry no wire estimates, which
+the extraction of the drawn core supplies to the whole-circuit benches, so
+the pump figures of sections 3 to 5 are those of a lighter circuit than the
+layout. The whole-circuit runs of section 6 simulate the extracted core,
+with the divider and the comparator as schematics.
 
 1. Crossings
 ------------
@@ -47,9 +41,8 @@ ff_hot_low_passives    ff       1.3 V   70 C  low
 The same file carries tt, ss_cold and ff_hot as the specification defines
 them, for the long level-shifter run and for reference. The last two
 crossings part transistor speed from the passives at the other ends of the
-supply and temperature ranges. ss_cold_high_passives stopped the clock
-driver (section 3.1) and is also a corner of signoff/pump_core.toml, so the
-core's pump-down row runs there in CI.
+supply and temperature ranges. ss_cold_high_passives is also a corner of
+signoff/pump_core.toml, so the core's pump-down row runs there in CI.
 
 2. Testbenches and commands
 ---------------------------
@@ -101,8 +94,7 @@ crossing, the least gap between ga and gb, the least nesting of each switch
 phase inside its plate phase, the slowest plate edge (10 to 90 %) and whether
 the driver stops with p low. A switch phase is taken at the driver output
 and must rise only once its plate is above 90 %; the budget itself is set
-at the stage-2 switch gates (section 6.2). The table gives the netlists of
-commit 3a2e4f6.
+at the stage-2 switch gates (section 6.2).
 
 =====================  ========  ======  =======  =======  =======  ======
 Crossing               Plates    Gap     Nesting  Edge     Stopped  Result
@@ -123,16 +115,11 @@ The plate crossing is a share of vdda, and times are in ns. It has no
 tolerance of its own. It moves farthest at sf (0.40) and fs (0.63), where the
 core testbench pumps as well as at tt (section 5), so it is marked as met.
 
-With the driver before the repair this testbench passed at
-ss_cold_high_passives (10.4 ns of nesting), while the extracted core
-stopped there: the schematic carries none of the 4.3 fF of wiring on each
-hold RC node, and with it hold_b rose after clk_buf had fallen, so ga never
-rose (failure note on the clock driver at slow transistors with high
-passives). Each hold delay is now the plate delay's own RC, started when
-its plate falls, so gap and nesting are smaller than before (13.4 to
-23.5 ns of gap and 4.17 to 6.76 ns of nesting at the first seven
-crossings) and track the plates at every crossing. The least nesting is
-2.60 ns at ff_hot_low_passives.
+Each hold delay is the plate delay's own RC, started when its plate
+falls, so gap and nesting track the plates at every crossing. The least
+nesting is 2.60 ns at ff_hot_low_passives. The testbench runs the
+schematic, which lacks the 4.3 fF of wiring on each hold RC node, so the
+clock driver is judged on the extracted core as well (section 6.2).
 
 3.2 Stage 1
 ~~~~~~~~~~~
@@ -162,7 +149,7 @@ ss_hot_high_vdd, 2.024 V between A and B, occurs only at the first plate edge
 (2 ns into the run), when A is lifted to +0.93 V before its input PMOS clamps
 it while B falls. It belongs to the testbench's start with full supply and
 stiff plates on nodes that carry no wire estimate. The whole circuit, with
-the extracted core, gives 1.579 V at the same crossing
+the extracted core, gives 1.574 V at the same crossing
 (section 6). At ss_cold_high_vdd the margin is 1 mV.
 
 3.3 Stage 2 and its level shifters
@@ -315,38 +302,36 @@ Crossing          Period  Rise (ns)  Kicked    Rest (mV)  PW2     VNEG1   Result
                                      gate (V)             (V)     (V)
 ================  ======  =========  ========  =========  ======  ======  ======
 Target                    <= 3
-ss_cold           12 us   1.81       -0.479    -1.81      -1.775  -0.835  pass
-ss_cold           50 us   1.82       -0.479    -1.66      -1.822  -0.859  pass
-ss_cold_high_vdd  12 us   0.87       -0.556    -0.25      -2.058  -0.917  pass
-ss_cold_high_vdd  50 us   0.87       -0.551    -0.26      -2.091  -0.935  pass
+ss_cold           12 us   1.77       -0.478    -1.70      -1.772  -0.826  pass
+ss_cold           50 us   1.77       -0.478    -1.56      -1.822  -0.851  pass
+ss_cold_high_vdd  12 us   0.85       -0.552    -0.63      -2.058  -0.907  pass
+ss_cold_high_vdd  50 us   0.85       -0.552    -0.58      -2.092  -0.925  pass
 ================  ======  =========  ========  =========  ======  ======  ======
 
 The cascode gate does not drift. Its kicked level is the same at 12 us and
-at 50 us within 5 mV and its rest level within a millivolt, and the rise
-delay moves by at most 0.01 ns, against the 3 ns of the design review of
-the architecture (R2, R10).
+at 50 us within a millivolt and its rest level within 0.2 mV, and the rise
+delay does not move, against the 3 ns of the design review of the
+architecture (R2, R10).
 
 5. Core at the skew corners
 ---------------------------
 
 The plate crossing moves farthest at the skew corners, so the core testbench
 (pump_core clocked continuously at 10 MHz into 20 pF and 400 nA, schematic)
-was run at sf and fs with tt as reference, on commit 3a2e4f6. The table
+was run at sf and fs with tt as reference. The table
 gives the pump-down to -1.35 V and the open-circuit levels.
 
 ========  =============  ============  ============
 Corner    Pump-down      Open VBB      Open VNEG1
           (us)           (V)           (V)
 ========  =============  ============  ============
-tt        5.61           -2.338        -1.142
-sf        5.56           -2.344        -1.147
-fs        6.37           -2.346        -1.151
+tt        5.61           -2.342        -1.146
+sf        5.56           -2.343        -1.146
+fs        6.37           -2.347        -1.152
 ========  =============  ============  ============
 
 Stage 1 and the well pump work at both skew corners. The pump-down at fs is
-13 % longer than at tt and far inside the 50 us of the specification. With
-the clock driver before the repair the same runs gave 5.62, 5.52 and
-6.37 us.
+13 % longer than at tt and far inside the 50 us of the specification.
 
 6. Whole circuit at crossings, extracted core
 ---------------------------------------------
@@ -364,14 +349,14 @@ over the two loads.
 =====================================  ========  ===============  ================  ======
 Figure                                 Limit     ss_hot_high_vdd  ss_cold_high_vdd  Result
 =====================================  ========  ===============  ================  ======
-Pump-down to -1.35 V (us)              <= 50     5.69             7.48              pass
-Lowest VBB from power-up (V)           >= -1.65  -1.541           -1.554            pass
-Final VBB error (mV)                   <= 150    40.6             53.8              pass
-vbb_ok rise after VBB is in band (us)  >= 0      14.2             16.4              pass
+Pump-down to -1.35 V (us)              <= 50     5.47             7.42              pass
+Lowest VBB from power-up (V)           >= -1.65  -1.541           -1.534            pass
+Final VBB error (mV)                   <= 150    41.2             29.9              pass
+vbb_ok rise after VBB is in band (us)  >= 0      10.5             12.7              pass
 vbb_ok falls after its first rise      0         0                0                 pass
-Largest pair of a 1.8 V device (V)     <= 1.98   1.579            1.602             pass
-Largest body forward bias (V)          listed    0.713            0.809
-Lowest substrate n+ (V)                >= 0      -0.103           -0.163            miss
+Largest pair of a 1.8 V device (V)     <= 1.98   1.574            1.602             pass
+Largest body forward bias (V)          listed    0.711            0.808
+Lowest substrate n+ (V)                >= 0      -0.104           -0.149            miss
 =====================================  ========  ===============  ================  ======
 
 The forward bias is that of the stage-2 input switch at the first plate
@@ -380,26 +365,27 @@ n+ is the plate net pb at ss_cold_high_vdd (2.81 us) and the middle node of
 the clock driver's phase-B NAND stack at ss_hot_high_vdd; the note on the
 plate net below ground gives the cause, and the substrate row stands in
 signoff/pending. The largest pair is that of a stage-1 device at
-ss_hot_high_vdd and of the comparator's strobe delay at ss_cold_high_vdd;
-it was taken again with the thick level-shifter restores (see the note on
-the level shifter start from a settled supply).
+ss_hot_high_vdd and of the comparator's strobe delay at ss_cold_high_vdd.
 
 The same stress from a settled supply (stress_settled, operating point at
-full supply, controller released at 1 us, 300 nA) gives the largest pair
-below, on a stage-1 device at both crossings.
+full supply, controller released at 1 us, 300 nA) gives the figures below.
+benches/whole.toml judges the largest pair at these two crossings
+(crossing_stress_settled).
 
 =====================================  ========  ================  ================  ======
 Figure                                 Limit     ss_cold_high_vdd  ff_cold_high_vdd  Result
 =====================================  ========  ================  ================  ======
-Largest pair of a 1.8 V device (V)     <= 1.98   1.626             1.706             pass
+Largest pair of a 1.8 V device (V)     <= 1.98   1.624             1.705             pass
+Largest body forward bias (V)          listed    0.864             0.892
+Lowest substrate n+ (V)                >= 0      -0.149            -0.128            miss
 =====================================  ========  ================  ================  ======
 
 ff_cold_high_vdd is fast transistors at 1.3 V and 0 C with high passives.
 
 Powerup was also run under eight mismatch samples at ss_cold with 300 nA
-(startup_mismatch). Every sample started and regulated: pump-down 12.10 to
-15.64 us (sigma 1.15 us), vbb_ok 20.8 to 22.7 us after VBB entered the band,
-final error 28.1 to 44.6 mV, no vbb_ok fall, lowest VBB -1.562 V.
+(startup_mismatch). Every sample started and regulated: pump-down 11.74 to
+13.08 us (sigma 0.46 us), vbb_ok 20.2 to 22.8 us after VBB entered the band,
+final error 24.6 to 45.8 mV, no vbb_ok fall, lowest VBB -1.558 V.
 
 6.2 Transistor speed against passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -410,69 +396,56 @@ fast transistors with low passives, each at both ends of the supply and
 temperature ranges. benches/whole.toml holds rows on the pump-down
 (crossing_pumpdown) and on the four switch-gate margins at these crossings.
 The runs are ``signoff sim benches/whole.toml powerup --corner C --at
-iload=L`` with no load and with 300 nA, on commit 3a2e4f6, and the table
-gives the worst over the two loads.
+iload=L`` with no load and with 300 nA, and the table gives the worst over
+the two loads.
 
 =====================================  ========  ===========  ===========  ==========  ===========  ======
 Figure                                 Limit     ss, 1.1 V,   ss, 1.3 V,   ff, 1.1 V,  ff, 1.3 V,   Result
                                                  0 C, high    70 C, high   0 C, low    70 C, low
 =====================================  ========  ===========  ===========  ==========  ===========  ======
 Pump-down to -1.35 V (us)              <= 50     10.24        5.47         9.72        6.36         pass
-Lowest VBB from power-up (V)           >= -1.65  -1.537       -1.538       -1.530      -1.554       pass
-Final VBB error (mV)                   <= 150    36.2         38.1         26.7        53.5         pass
-vbb_ok rise after VBB is in band (us)  >= 0      17.3         10.5         16.6        14.7         pass
+Lowest VBB from power-up (V)           >= -1.65  -1.530       -1.541       -1.530      -1.529       pass
+Final VBB error (mV)                   <= 150    28.3         41.2         26.8        27.6         pass
+vbb_ok rise after VBB is in band (us)  >= 0      18.2         10.5         16.6        14.7         pass
 vbb_ok falls after its first rise      0         0            0            0           0            pass
 =====================================  ========  ===========  ===========  ==========  ===========  ======
 
-With the clock driver before the repair, powerup at ss, 1.1 V, 0 C and high
-passives with no load never reached the band: VBB was at -0.42 V after
-60 us and vbb_ok never rose.
-
 The margins run (``signoff sim benches/whole.toml margins``, in pump-down,
 no load) measures the four switch-gate margins on the real path, from the
-plate edges p and pb to ga_hv and gb_hv at the stage-2 switch gates, and
-the table gives them with the least time that each switch gate is high
-(ns, limit 2 ns for the margins).
+plate edges p and pb to ga_hv and gb_hv at the stage-2 switch gates. The
+table gives them in ns, against 2 ns.
 
-=====================  =====  ======  =====  ======  ======  ======
-Corner                 ga on  ga off  gb on  gb off  ga_hv   gb_hv
-                                                     high    high
-=====================  =====  ======  =====  ======  ======  ======
-ss_cold                16.1   8.7     17.0   9.8     25.0    22.6
-ss_cold_high_passives  20.8   13.4    21.7   15.3    14.9    13.4
-ss_hot_high_vdd        11.5   8.5     11.7   8.7     29.6    29.2
-ff_cold_low_vdd        9.4    5.9     9.9    6.5     34.1    33.4
-ff_hot_low_passives    6.0    4.1     6.2    4.2     39.7    39.2
-=====================  =====  ======  =====  ======  ======  ======
+=====================  =====  ======  =====  ======
+Corner                 ga on  ga off  gb on  gb off
+=====================  =====  ======  =====  ======
+ss_cold                16.2   8.7     17.1   9.8
+ss_cold_high_passives  20.9   13.4    21.7   15.2
+ss_hot_high_vdd        11.6   8.5     11.7   8.7
+ff_cold_low_vdd        9.4    5.9     9.9    6.5
+ff_hot_low_passives    6.0    4.1     6.2    4.2
+=====================  =====  ======  =====  ======
 
-Before the repair the margins were 23.0, 8.6, 25.1 and 9.7 ns at ss_cold
-and 12.6, 4.1, 12.9 and 4.1 ns at ff_hot_low_passives, and at
-ss_cold_high_passives ga never rose. The off-edges are unchanged; the
-on-edges now follow the plates. The core testbench (``benches/whole.toml
-core``, 400 nA) pumped down in 7.72 us at ff_cold_low_vdd and 5.01 us at
+The off-edges follow the plate delay and the on-edges the plates
+themselves. The core testbench (``benches/whole.toml core``, 400 nA)
+pumped down in 7.72 us at ff_cold_low_vdd and 5.01 us at
 ff_hot_low_passives, and in 8.14 us at ss_cold_high_passives
 (signoff/pump_core.toml).
 
 7. Open items
 -------------
 
-Slow transistors with high passives at 1.1 V and 0 C stopped the clock
-driver on the extracted core until its hold delays were started by the
-plates (section 3.1). That crossing is now a corner of the core's sign-off
-configuration. On commit 3a2e4f6 no crossing run stops a block, and the
-crossings leave the following items open.
+No crossing run stops a block. The crossings leave the following items
+open.
 
 - comparator_trip reads one extra 1 and 0 at ff_cold_low_vdd within one
   step of its trip (section 3.5), listed in signoff/pending (crossings).
 - stage1 prints 2.024 V across A and B at ss_hot_high_vdd, at the first plate
   edge of its own start, on a netlist without wire estimates. The whole
-  circuit at that crossing, with the extracted core, stays at 1.579 V.
+  circuit at that crossing, with the extracted core, stays at 1.574 V.
 - The comparator's latch nodes dip 51 to 81 mV below ground at every
   crossing, and in the whole circuit pb and the clock driver's NAND stacks
-  reach -0.10 to -0.16 V (substrate row, pending).
+  reach -0.10 to -0.15 V (substrate row, pending).
 - The block testbenches run schematics without wire estimates; the block
   crossings have not been run on the extracted core, only core, powerup,
-  stress and margins have.
-- The long level-shifter runs (section 4), stress and mismatch start-up
-  (section 6.1) and the blocks other than the clock driver ran with the
-  clock driver before the repair and have not been repeated.
+  stress and margins have. The clock_driver testbench lacks the wiring of
+  the hold RC nodes (section 3.1).

@@ -102,12 +102,12 @@ T1     vbb_ok follows the loop, not the band, when VREF is   serious   Input ref
        still rising after reset release                                as in reset and restarts it from PUMPDOWN; rst_n     with the reference rising after reset release
                                                                        released through two flops                           and 25 reference losses; reset test 0 unknown
                                                                                                                             outputs. powerup_ref_ramp (extracted core, tt,
-                                                                                                                            VREF over 200 us): vbb_ok rose 15.37 us after
-                                                                                                                            VBB entered the band, at -1.493 V
+                                                                                                                            VREF over 200 us): vbb_ok rose 16.43 us after
+                                                                                                                            VBB entered the band, at -1.491 V
 T2     Switch-gate nesting measured only with ideal nested   minor     Measure the four margins on the real path            margins (whole core extracted, ss_cold, in
-       pulses                                                                                                               pump-down): ga on 23.0 ns after p rises, off
-                                                                                                                            8.6 ns before p falls; gb on 25.1 ns after p
-                                                                                                                            falls, off 9.7 ns before p rises (2 ns needed)
+       pulses                                                                                                               pump-down): ga on 16.2 ns after p rises, off
+                                                                                                                            8.7 ns before p falls; gb on 17.1 ns after p
+                                                                                                                            falls, off 9.8 ns before p rises (2 ns needed)
 T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time: 123.7
                                                                        has two whole cycles; every run ends when its        CPU-min on a clean clone of c980cdd, with the
                                                                        figures are taken; regulate on the trapezoidal       extracted core, DRC, LVS, the model, logic and
@@ -126,8 +126,8 @@ T6     Conditions never run                                  minor     Crossing 
                                                                                                                             stress (extracted core) at ss, 1.3 V, 0 C
                                                                                                                             1.602 V; powerup at ss, 1.3 V, 70 C, high
                                                                                                                             passives lowest VBB -1.541 V; 8 mismatch
-                                                                                                                            samples at ss_cold start, pump-down 12.1 to
-                                                                                                                            15.6 us; 50 us level-shifter run without drift;
+                                                                                                                            samples at ss_cold start, pump-down 11.7 to
+                                                                                                                            13.1 us; 50 us level-shifter run without drift;
                                                                                                                             divider settles in 5.25 to 8.25 ns. Missed:
                                                                                                                             one extra decision pair of comparator_trip at
                                                                                                                             ff, 1.1 V, 0 C, and the n+ nodes (pending)
@@ -152,4 +152,6 @@ T8     Settled-supply start: the first edges put 2.06 V on   minor     Thick res
 T9     Long regulation, tt, high passives, 300 nA: a noisy   minor     Regulate bursts 2, 2, 3, 4, 6, 8, 10                 ripple_long (make ripple, extracted, five
        0 at the set point starts a four-clock burst, 88.5                                                                   corners): at most 64.7 mV
        mV
+T10    Hold delays counted from the clock: at ss, 1.1 V, 0   serious   Hold delays started by the plates                    core_pumpdown there in CI; powerup and margins at
+       C, high passives, ga never rose and the core stopped                                                                 four crossings
 =====  ====================================================  ========  ===================================================  ==================================================

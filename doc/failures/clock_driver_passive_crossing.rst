@@ -169,3 +169,13 @@ ripple was 46.1 mV (44.8 mV before) and at ss_cold with 300 nA 38.4 mV
 (38.0 mV). The stress testbench at ff_hot with no load gave 1.761 V across
 a 1.8 V device (1.759 V before), 0.720 V of body forward bias (0.721 V) and
 -0.118 V on the lowest substrate n+ (-0.117 V).
+
+The model bench moved with the repair. On commit 317e141, with the
+thick level-shifter restores and the regulation bursts of that commit
+(``make records``, model fitted to the extracted core), the pump-down error
+was 6.7, 2.9 and 22.5 % at tt, ss_cold and ff_hot, against 1.7, 5.2 and
+15.2 % in the last sign-off before it. At ff_hot the model pumps down in
+4.70 us and the transistors in 6.07 us, and the fitted stage-1 line moved
+from -1.66 V and 159 kohm to -1.93 V and 181 kohm. The row was already
+missed at ff_hot, for the reason that the pending list gives, and it stays
+there.

@@ -78,36 +78,44 @@ comparator as schematics unless marked schematic.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Pump-down with the deep-n-well NPNs, 300 nA (us) | 7.27 (7.17 without) | 11.78 (11.42 without) | 7.12 (7.07 without) | `make npn`, schematic |
-| Charge taken by the NPNs from the flying nodes (pC) | 0.119 | 0.121 | 0.108 | `make npn`, schematic |
-| Peak NPN collector current (uA) | 23.7 | 9.5 | 40.2 | `make npn`, schematic |
+| Pump-down with the deep-n-well NPNs, 300 nA (us) | 7.26 (7.12 without) | 11.77 (11.42 without) | 7.07 (6.17 without) | `make npn`, schematic |
+| Charge taken by the NPNs from the flying nodes (pC) | 0.125 | 0.127 | 0.112 | `make npn`, schematic |
+| Peak NPN collector current (uA) | 30.2 | 14.2 | 40.9 | `make npn`, schematic |
 | Comparator input-referred noise at the tap, an estimate (mV rms) | 0.39 | 0.31 | 0.49 | `make noise` (comparator_noise, .noise of the input pair in its integration phase with the tap's kT/C), schematic |
-| Ripple with a seeded offset of 0.99 mV rms for each decision, 300 nA (mV) | | | 62.1 | `make noise` (regulate_offset) |
-| VBB range with that offset (V) | | | -1.477 to -1.539 | `make noise` (regulate_offset) |
+| Ripple over at least 120 us with that noise as a seeded offset for each decision, 300 nA (mV) | 53.9 | 61.5 | 62.2 | `make ripple` (regulate_long) |
+| VBB range over that window (V) | -1.472 to -1.526 | -1.470 to -1.532 | -1.478 to -1.540 | `make ripple` (regulate_long) |
+| Ripple with a seeded offset of 0.99 mV rms for each decision, 300 nA (mV) | | | 59.9 | `make noise` (regulate_offset) |
+| VBB range with that offset (V) | | | -1.478 to -1.540 | `make noise` (regulate_offset) |
 | Coarse threshold at VBB (V) | -1.381 | -1.391 | -1.354 | `make blocks` (comparator_coarse), schematic |
 
 The npn bench adds the kit's vertical NPN (deep n-well, p-well, n+) at every n+ diffusion in PW1 and PW2, scaled to
-its area. The pump starts at every corner with them, and the pump-down time grows by 0.7 to 3.2 %. At ss_cold the
-switch-gate margins of ga_hv and gb_hv against p and pb on the real path, in pump-down, are 23.0 ns (ga on after p
-rises), 8.6 ns (ga off before p falls), 25.1 ns (gb on after p falls) and 9.7 ns (gb off before p rises), against
-2 ns (`make crossings`, margins). The crossings of the specification's ranges are in doc/crossings.rst.
+its area. The pump starts at every corner with them, and the pump-down time grows by 0.8 to 5.2 % except at
+ff_hot with 300 nA. There the coarse decision ends the continuous pumping near -1.32 V in both runs, the NPNs
+leave VBB about 12 mV higher, and -1.35 V is crossed one two-clock burst later. The ripple of regulate_long is
+taken over the whole limit cycles of at least 120 us after the landing, with the comparator's noise estimate as a
+Gaussian offset at the tap for each decision (seeded), and the longest burst in that window was 2, 4 and 2 clocks.
+At tt with low passives the same run gave 63.6 mV (longest burst 3) and with high passives 39.2 mV, the largest
+figure 63.6 mV against the limit of 80 mV. All runs of this table were made on commit 317e141. The switch-gate
+margins and the crossings of the specification's ranges are in doc/crossings.rst.
 
 ### 1.2 Block benches
 
-The block benches give the figures below, from `make blocks` (every block bench at the three corners, schematic,
-without wire estimates, which the extracted core supplies to the whole-circuit benches).
+The block benches give the figures below, from `make blocks` on commit 317e141 (every block bench at the three
+corners, schematic, without wire estimates, which the extracted core supplies to the whole-circuit benches).
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| Level-shifter delay, PW2 at -2.4 V, rise / fall (ns) | level_shifter | 1.07 / 0.71 | 1.95 / 1.30 | 0.72 / 0.43 | 3 |
-| Level-shifter current into PW2, PW2 at -2.4 V (uA) | level_shifter | 0.195 | 0.180 | 0.209 | 0.3 |
+| Level-shifter delay, PW2 at -2.4 V, rise / fall (ns) | level_shifter | 1.08 / 0.72 | 1.98 / 1.32 | 0.73 / 0.43 | 3 |
+| Level-shifter current into PW2, PW2 at -2.4 V (uA) | level_shifter | 0.194 | 0.180 | 0.209 | 0.3 |
 | Stage-2 output current at VBB = -1.50 V (uA) | stage2_out | 5.40 | 3.67 | 7.47 | |
-| Switch-gate nesting in the plate phase (ns) | stage2_out | 4.27 | 3.62 | 4.56 | 2 |
+| Switch-gate nesting in the plate phase (ns) | stage2_out | 4.27 | 3.61 | 4.56 | 2 |
 | Gap between ga and gb at the switch gates (ns) | stage2_out | 10.4 | 10.6 | 10.3 | 3 |
 | Stage-2 open-circuit output from start-up (V) | stage2_startup | -2.39 | -2.18 | -2.59 | -1.6 |
 | Stage-1 open-circuit VNEG1 (V) | stage1 | -1.168 | -1.080 | -1.246 | 0.9 VDD |
 | Stage-1 output resistance (kohm) | stage1 | 76.2 | 91.9 | 64.1 | |
 | Plate crossing, share of vdda | clock_driver | 0.54 | 0.38 | 0.60 | 0.5 |
+| Switch phase nesting in its plate phase, driver output (ns) | clock_driver | 4.52 | 3.73 | 4.66 | 2 |
+| Gap between ga and gb, driver output (ns) | clock_driver | 11.9 | 16.1 | 11.0 | 3 |
 | Divider current (nA) | divider_step | 99.9 | 117.5 | 86.9 | 100 |
 | Tap settling to 2 % after a 50 mV VBB step (ns) | divider_step | 6.25 | 5.25 | 7.75 | 100 |
 | Comparator decision for 2 mV at the tap (ns) | comparator_undecided | 10.4 | 34.9 | 4.8 | 50 |
@@ -133,24 +141,24 @@ divider as its ratio and the comparator as a threshold with its offset and its c
 it unchanged. The bench model (tools/model.py) fits the parameters at its corner from block runs of the extracted
 core (benches/model_core.sp, VNEG1 and VBB held at two levels each) and of the comparator
 (benches/model_comparator.sp), runs the model power-up, then its own transistor powerup at 100 nA, and prints the
-error of the model's pump-down time. The figures below are from `signoff sim signoff/kabnegbiaspump.toml model
---corner tt,ss_cold,ff_hot --samples 0` on this machine (model, fitted to the extracted core and the schematic
-comparator).
+error of the model's pump-down time. The figures below are from the model benches that `make records` ran on
+commit 317e141 (model, fitted to the extracted core and the schematic comparator).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Pump-down error, model against transistors (%), limit 15 | 1.67 | 5.17 | 15.19, missed |
-| Pump-down, model / transistors (us) | 7.30 / 7.18 | 12.40 / 11.79 | 5.20 / 6.13 |
-| vbb_ok rise after VBB enters the band, model (us) | 14.6 | 14.5 | 14.7 |
-| Stage 1 line: intercept (V) / resistance (kohm) | -2.06 / 311 | -1.72 / 426 | -1.66 / 159 |
-| Stage 2 output resistance (kohm) | 174 | 266 | 148 |
+| Pump-down error, model against transistors (%), limit 15 | 6.72 | 2.86 | 22.54, missed |
+| Pump-down, model / transistors (us) | 6.60 / 7.08 | 11.30 / 11.63 | 4.70 / 6.07 |
+| vbb_ok rise after VBB enters the band, model (us) | 15.3 | 17.6 | 12.2 |
+| Stage 1 line: intercept (V) / resistance (kohm) | -2.59 / 376 | -1.91 / 444 | -1.93 / 181 |
+| Stage 2 output resistance (kohm) | 161 | 220 | 140 |
 | Comparator trip at the tap (mV), row comparator_offset, limit +/- 2 | -0.28 | -0.44 | -0.97 |
 | Coarse threshold at VBB (V) | -1.375 | -1.393 | -1.360 |
-| CPU time of the bench (s) | 150 | 207 | 122 |
 
-At ff_hot the transistor comparator reads its coarse decision with VBB at -1.327 V, 33 mV above the threshold
-that the block run fits, so the transistor pump-down ends in two-clock bursts and the model is 15.2 % fast. The
-cause is not found yet (doc/failures/model_fit.rst), and the row stands in signoff/pending. The planted fault
+At ff_hot the transistor comparator reads its coarse decision with VBB near -1.32 V, about 35 mV above the
+threshold that the block run fits, so the transistor pump-down ends in two-clock bursts and the model is 22.5 %
+fast. The cause is the comparator's replica input, which starts up about 127 mV apart from the tap and settles
+over microseconds (doc/failures/model_fit.rst). The model has no such term yet, and the row stands in
+signoff/pending. The three model benches and the records of `make records` took 631 CPU-s of user time in all. The planted fault
 comparator_pair_unequal (one device of the tap side of the input pair 3 um wide in place of 4 um, a deliberate
 test bug) moves the fitted trip to -3.28 mV at tt, which comparator_offset catches.
 
@@ -162,15 +170,15 @@ clocks in the 1 ms.
 
 | Corner, load | Ripple (mV) | Duty | Supply current (uA) | Long bursts |
 |---|---|---|---|---|
-| tt, 0 nA | 43.3 | 0.029 | 0.68 | 0 |
-| tt, 100 nA | 47.6 | 0.057 | 1.17 | 0 |
-| tt, 300 nA | 86.8 | 0.114 | 2.17 | 140 |
-| ss_cold, 0 nA | 31.6 | 0.051 | 0.84 | 0 |
-| ss_cold, 100 nA | 56.5 | 0.095 | 1.44 | 5 |
-| ss_cold, 300 nA | 60.9 | 0.181 | 2.64 | 280 |
-| ff_hot, 0 nA | 54.0 | 0.020 | 0.89 | 0 |
-| ff_hot, 100 nA | 56.9 | 0.043 | 1.37 | 0 |
-| ff_hot, 300 nA | 65.9 | 0.088 | 2.32 | 0 |
+| tt, 0 nA | 46.9 | 0.025 | 0.64 | 0 |
+| tt, 100 nA | 51.0 | 0.051 | 1.11 | 0 |
+| tt, 300 nA | 59.0 | 0.101 | 2.03 | 0 |
+| ss_cold, 0 nA | 34.4 | 0.047 | 0.82 | 0 |
+| ss_cold, 100 nA | 37.8 | 0.088 | 1.39 | 0 |
+| ss_cold, 300 nA | 56.7 | 0.167 | 2.54 | 205 |
+| ff_hot, 0 nA | 57.1 | 0.018 | 0.85 | 0 |
+| ff_hot, 100 nA | 59.5 | 0.039 | 1.31 | 0 |
+| ff_hot, 300 nA | 70.1 | 0.081 | 2.20 | 0 |
 
 The model's ripple runs above that of the transistor regulate at every corner and load (for example 86.8 against
 70.6 mV at tt with 300 nA, and 43.3 against 38.3 mV at tt with no load), because stage 1 is fitted as a straight
@@ -228,12 +236,12 @@ doc/burst_ctrl.rst gives the controller's sequencing and timing in full.
 
 The first pump pulse comes 550 ns after the later of the reset release and the rise of ref_good. With VREF rising
 over 200 us after the reset release and ref_good rising once it has settled (powerup_ref_ramp, tt, 100 nA,
-extracted core, `make ref_ramp`), vbb_ok rose at 228.45 us, 15.37 us after VBB entered the band, with VBB at
--1.493 V, and stayed below 1 uV before. The Icarus testbench around the model (bench logic, row logic_failures)
+extracted core, `make ref_ramp` on commit 317e141), vbb_ok rose at 229.45 us, 16.43 us after VBB entered the band,
+with VBB at -1.491 V, and stayed below 1 uV before. The Icarus testbench around the model (bench logic, row logic_failures)
 checks the strobe, the bursts, the gated clock, vbb_ok against the band, load steps, the reference ramp and 25
 reference losses, and the reset test (row logic_reset_unknowns) asserts rst_n at eleven points of operation; both
 gave 0 on the model's tt parameters (`make logic_benches`). The planted fault vbb_ok_early_arm (vbb_ok armed
-without waiting for below to return to 0, a deliberate test bug) gave 360 failed checks.
+without waiting for below to return to 0, a deliberate test bug) gave 521 failed checks.
 
 ## 4. Layout
 
@@ -250,7 +258,7 @@ The cells are short Magic scripts, layout/clock_driver.tcl, layout/pump_stage1.t
 layout/pump_core.tcl, which place the kit's device generators and wire them by hand-written paths. `make layout`
 draws the core and runs DRC (the kit's KLayout deck and Magic's full rules), netgen LVS and a capacitance-only
 extraction through `signoff run signoff/pump_core.toml --only drc,lvs,pex`; on this machine that gave 0 DRC errors
-in both decks and an LVS match of 115 devices and 5 ports. It writes the picture above, doc/pump_core_layout.png, with
+in both decks and an LVS match of 119 devices and 5 ports. It writes the picture above, doc/pump_core_layout.png, with
 tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (a deliberate test bug: stage 2
 drawn without its deep n-well, so PW2 joins the substrate) is caught by LVS in every `signoff run`.
 
