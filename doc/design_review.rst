@@ -108,15 +108,16 @@ T2     Switch-gate nesting measured only with ideal nested   minor     Measure t
        pulses                                                                                                               pump-down): ga on 16.2 ns after p rises, off
                                                                                                                             8.7 ns before p falls; gb on 17.1 ns after p
                                                                                                                             falls, off 9.8 ns before p rises (2 ns needed)
-T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time: 123.7
-                                                                       has two whole cycles; every run ends when its        CPU-min on a clean clone of c980cdd, with the
+T3     CI cost of 218 CPU-min with the schematic core        serious   Regulate from the first below = 1, ending when it    .ci/run prints user and system CPU time: 168.3
+                                                                       has two whole cycles; every run ends when its        CPU-min on a clean clone of 9f87445, with the
                                                                        figures are taken; regulate on the trapezoidal       extracted core, DRC, LVS, the model, logic and
-                                                                       rule; no row or sample count eased                   flow benches and the example command
+                                                                       rule; no row or sample count eased                   flow benches and the example command, so the
+                                                                                                                            budget is missed (pending, cpu)
 T4     Pump-down overshoot depends on where the crossing     serious   Coarse threshold (comparator replica input lifted    Rows pumpdown_lowest (powerup, every corner and
        falls in the strobe period, -1.679 V at ff_hot                  about 40 mV during pump-down), eight pump clocks in  load) and pumpdown_lowest_worst (overshoot, pump
                                                                        ten, then two-clock bursts up to the set point       clock held 0 to 7 clocks, ff_hot, no load), both
                                                                                                                             met on the extracted core (README). At ss, 1.3 V,
-                                                                                                                            70 C, high passives powerup gave -1.538 V
+                                                                                                                            70 C, high passives powerup gave -1.541 V
 T5     Comparator side nodes dip to -0.5 V, below dips to    minor     Side resets released after the tail turns on;        comparator benches: lowest n+ node -0.047 to
        -0.46 V, below unloaded                                         below loaded by a kit buffer in every bench          -0.080 V (was -0.42 to -0.53 V). Row
                                                                                                                             substrate_nplus (stress): still missed at about
@@ -135,8 +136,8 @@ T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate 
        rms of offset per decision                                      that breaks the ripple row                           and 0.49 mV rms at the tap at tt, ss_cold,
                                                                                                                             ff_hot. regulate_offset (extracted core, ff_hot,
                                                                                                                             300 nA, seeded offset of 0.99 mV rms for each
-                                                                                                                            decision): ripple 62.1 mV, VBB -1.477 to
-                                                                                                                            -1.539 V, within 80 mV. Model records of 1 ms
+                                                                                                                            decision): ripple 59.9 mV, VBB -1.478 to
+                                                                                                                            -1.540 V, within 80 mV. Model records of 1 ms
                                                                                                                             with the estimated noise and the bursts of T9:
                                                                                                                             no burst over two clocks at tt with 300 nA, and
                                                                                                                             three- and four-clock bursts at ss_cold with
@@ -150,7 +151,7 @@ T8     Settled-supply start: the first edges put 2.06 V on   minor     Thick res
        a thin kick restore at ff_hot, as kick and clear                                                                     at most 1.65 V
        rest at PW2
 T9     Long regulation, tt, high passives, 300 nA: a noisy   minor     Regulate bursts 2, 2, 3, 4, 6, 8, 10                 ripple_long (make ripple, extracted, five
-       0 at the set point starts a four-clock burst, 88.5                                                                   corners): at most 64.7 mV
+       0 at the set point starts a four-clock burst, 88.5                                                                   corners): at most 63.6 mV
        mV
 T10    Hold delays counted from the clock: at ss, 1.1 V, 0   serious   Hold delays started by the plates                    core_pumpdown there in CI; powerup and margins at
        C, high passives, ga never rose and the core stopped                                                                 four crossings

@@ -45,6 +45,7 @@ VIEWS = {
     "regulate": "extracted core, schematic divider and comparator",
     "regulate_long": "extracted core, schematic divider and comparator",
     "stress": "extracted core, schematic divider and comparator",
+    "stress_settled": "extracted core, schematic divider and comparator",
     "overshoot": "extracted core, schematic divider and comparator",
     "model": "model, fitted to extracted core and schematic comparator",
     "logic": "RTL in Icarus around the model",

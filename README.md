@@ -21,51 +21,57 @@ The clock driver and both stages form the pump core, which is drawn in Magic fro
 ## 1. Results
 
 The table gives the figures of the whole circuit from `signoff run signoff/kabnegbiaspump.toml`, run by `.ci/run`
-on a clean clone of commit c980cdd (SIGNOFF OPEN: every row met except model_agreement at ff_hot and the substrate
+on a clean clone of commit 9f87445 (SIGNOFF OPEN: every row met except model_agreement at ff_hot and the substrate
 row, both on the pending list). The pump core is the extracted layout (capacitance only); the divider and the
 comparator are schematics, and burst_ctrl is co-simulated in Icarus, so signoff labels each status "met on the
 schematic". Each cell gives the worst value over loads of 0 and 300 nA, and at 100 nA where the row names it
 (supply current, final error at tt). The mismatch rows use 16 fixed-seed samples at each corner and load, and their
-figure is the mean plus or minus three sigma. doc/datasheet.md gives every row with its margin.
+figure is the mean plus or minus three sigma. The long-regulation ripple comes from `make ripple` on commit
+317e141, which has the same circuit and logic, outside CI. doc/datasheet.md gives every row with its margin.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| VBB highest in regulation (V) | at most -1.35 | -1.480 | -1.483 | -1.485 | regulate |
-| VBB lowest in regulation (V) | at least -1.65 | -1.551 | -1.535 | -1.541 | regulate |
-| VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.440 | -1.441 | -1.442 | regulate, 16 samples |
-| VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.597 | -1.574 | -1.573 | regulate, 16 samples |
-| Ripple, peak to peak, two limit cycles after the landing (mV) | at most 80 | 70.6 | 38.0 | 50.5 | regulate |
-| Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.137 | | | regulate |
-| Pump-down from 0 V to -1.35 V (us) | at most 50, stretch 25 at ss_cold | 7.28 | 12.39 | 7.08 | powerup |
-| vbb_ok rise after VBB enters the band (us) | at least 0 | 15.6 | 16.3 | 14.8 | powerup |
-| Final VBB error from power-up (mV) | at most 150 | 49.2 (26.4 at 100 nA) | 28.8 | 39.9 | powerup |
-| Lowest VBB from power-up (V) | at least -1.65 | -1.549 | -1.535 | -1.540 | powerup |
-| Lowest VBB at the worst position of the crossing (V) | at least -1.65 | | | -1.536 | overshoot, pump clock held 0 to 7 clocks, no load |
-| Largest voltage across a 1.8 V device (V) | at most 1.98 | 1.557 | 1.337 | 1.760 | stress |
-| Lowest n+ diffusion in the substrate (V) | at least 0 | -0.133 | -0.142 | -0.117 | stress, missed, pending |
-| Model pump-down error against transistors (%) | at most 15 | 1.67 | 5.16 | 15.20 | model, missed at ff_hot, pending |
-| vbb_ok rise after VBB enters the band, model (us) | at least 0 | 14.6 | 14.5 | 14.7 | model |
+| VBB highest in regulation (V) | at most -1.35 | -1.481 | -1.475 | -1.486 | regulate |
+| VBB lowest in regulation (V) | at least -1.65 | -1.530 | -1.525 | -1.543 | regulate |
+| VBB highest, mismatch mean + 3 sigma (V) | at most -1.35 | -1.441 | -1.445 | -1.448 | regulate, 16 samples |
+| VBB lowest, mismatch mean - 3 sigma (V) | at least -1.65 | -1.558 | -1.556 | -1.575 | regulate, 16 samples |
+| Ripple, peak to peak, at least 120 us with comparator noise, 300 nA (mV) | at most 80 | 53.9 | 61.5 | 62.2 | regulate_long (`make ripple`) |
+| Ripple, peak to peak, two limit cycles after the landing (mV) | at most 80 | 36.5 | 50.6 | 50.4 | regulate |
+| Analog supply current, 100 nA load (uA) | at most 2.6, stretch 1.2 | 1.151 | | | regulate |
+| Pump-down from 0 V to -1.35 V (us) | at most 50, stretch 25 at ss_cold | 7.22 | 12.23 | 6.17 | powerup |
+| vbb_ok rise after VBB enters the band (us) | at least 0 | 15.7 | 15.5 | 13.7 | powerup |
+| Final VBB error from power-up (mV) | at most 150 | 27.9 (25.9 at 100 nA) | 29.5 | 41.7 | powerup |
+| Lowest VBB from power-up (V) | at least -1.65 | -1.537 | -1.530 | -1.542 | powerup |
+| Lowest VBB at the worst position of the crossing (V) | at least -1.65 | | | -1.530 | overshoot, pump clock held 0 to 7 clocks, no load |
+| Largest voltage across a 1.8 V device (V) | at most 1.98 | 1.454 | 1.337 | 1.641 | stress |
+| Largest voltage across a 1.8 V device, start from a settled supply, 300 nA (V) | at most 1.98 | 1.518 | 1.336 | 1.642 | stress_settled |
+| Lowest n+ diffusion in the substrate (V) | at least 0 | -0.120 | -0.132 | -0.118 | stress, missed, pending |
+| Model pump-down error against transistors (%) | at most 15 | 6.72 | 2.86 | 22.54 | model, missed at ff_hot, pending |
+| vbb_ok rise after VBB enters the band, model (us) | at least 0 | 15.3 | 17.6 | 12.2 | model |
 | Comparator trip at the tap, fitted (mV) | -2 to 2 | -0.28 | -0.44 | -0.97 | model |
 | Failed checks of the logic testbench | 0 | 0 | | | logic (Icarus, model at tt) |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Routing, DRC and antenna violations of burst_ctrl | 0 | 0 | | | flow |
-| Setup / hold slack of burst_ctrl, slow and fast corners (ns) | at least 0 | 41.57 / 0.109 | | | flow |
+| Setup / hold slack of burst_ctrl, slow and fast corners (ns) | at least 0 | 41.33 / 0.110 | | | flow |
 
 The ripple and the supply current of regulate are taken over the two whole limit cycles that follow the landing
 from -1.40 V, and the highest and lowest VBB from the landing to the end of those cycles, where the run ends.
-Longer regulation reaches larger bursts than that window holds, so these figures do not bound the ripple of long
-regulation. At tt with 300 nA the window held a four-clock burst after two
-decisions of 0 in a row, which steps VBB by 44 mV, so its ripple is 70.6 mV against 35.8 mV in the run of commit
-4963322 (Gear integration, controller without the reference-good input), where the window held two-clock bursts
-only. The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core
-pump-down row and the layout fault), and the three planted faults of signoff/kabnegbiaspump.toml
-(divider_long_unit, comparator_pair_unequal, vbb_ok_early_arm) were each caught. `.ci/run` took 1405 s of wall
-time on 8 cores and printed 121.97 min of user and 1.71 min of system CPU time, 123.7 min in all.
+Longer regulation reaches larger bursts than that window holds, so the ripple row is also judged by
+regulate_long: 160 us of regulation with the comparator's noise estimate as a seeded offset on every decision,
+the ripple taken over whole limit cycles of at least 120 us after the landing (row ripple_long of
+benches/whole.toml, section 1.1). In regulation the bursts after a below = 1 are two clocks twice before they
+grow, so a single noisy 0 at the set point steps VBB by two clocks, not four (section 2).
+
+The same run gave SIGNOFF PASS for signoff/pump_core.toml (DRC, LVS, extraction, the core pump-down row at its
+four corners and the layout fault), and the three planted faults of signoff/kabnegbiaspump.toml
+(divider_long_unit, comparator_pair_unequal, vbb_ok_early_arm) were each caught. `.ci/run` took 1936 s of wall
+time on 8 cores and printed 166.05 min of user and 2.25 min of system CPU time, 168.3 min in all, over the
+150 min budget (section 1.3).
 
 ![powerup at tt](doc/powerup_tt.png)
 
 The plot shows VBB, VNEG1 and vbb_ok of powerup at tt with 100 nA, on the extracted core with the divider and the
-comparator as schematics. `make sim CORNER=tt` wrote it (tools/plot.py), and it was copied to doc/. The coarse
+comparator as schematics. `make sim CORNER=tt` on commit 9f87445 wrote it (tools/plot.py), and it was copied to doc/. The coarse
 threshold ends the pump-down near -1.38 V, two-clock bursts bring VBB to the set point, and vbb_ok rises once VBB
 has been sampled in band eight times after the first below = 1 and 0. vbb_ok shows 0.35 V during the first 0.5 us:
 the bench's bridge drives the co-simulated controller's unknown outputs at half the supply until its first input
@@ -125,13 +131,25 @@ corners, schematic, without wire estimates, which the extracted core supplies to
 
 ### 1.3 CPU time
 
-The CPU time of one run at tt with 300 nA on the extracted core (user plus system time of `signoff sim` with one
-ngspice thread, measured on this machine with /usr/bin/time) was 72 s for core, 132 s for powerup, 35 s for
-regulate (with the trapezoidal rule; 44 s with Gear), 129 s for stress and 87 s for overshoot (no load, pump clock
-not held). Regulate at ss_cold with 300 nA is the slowest regulate run, 71 s with Gear. The shortest block bench of
-each block took 3 to 46 s at tt with low passives (doc/crossings.rst). .ci/run prints the user and system CPU time
-of everything it ran: 123.7 min in the clean-clone run of section 1, against a budget of 150 min. The model
-bench took 150, 207 and 122 CPU-s at tt, ss_cold and ff_hot, the flow about 100 CPU-s and the logic bench 3 CPU-s.
+.ci/run prints the user and system CPU time of everything it ran: 168.3 min in the clean-clone run of section 1,
+against the budget of 150 min that the review of the first build set (T3), so the budget is missed and stands in
+signoff/pending (cpu). The time of each run, taken from the start and end of its run folder in that sign-off (one
+ngspice thread a run, eight runs at a time on 8 cores), adds up as below. On a machine with two cores the same
+work needs at least 84 minutes of the 120 that CI is given.
+
+| Bench | Runs | CPU (min) | Longest run (s) |
+|---|---|---|---|
+| regulate (16 mismatch samples a corner and load, and the nominal runs) | 103 | 78.9 | 94 |
+| powerup | 7 | 18.8 | 277 |
+| stress | 6 | 17.9 | 279 |
+| overshoot | 8 | 10.3 | 85 |
+| model | 3 | 10.1 | 264 |
+| stress_settled | 3 | 6.9 | 210 |
+
+The rest is the example command, the core bench at four corners, the three planted faults (comparator_pair_unequal
+reruns the model bench at every corner), the layout checks, the flow and the logic benches. Outside CI, one
+regulate_long run takes 230 to 370 CPU-s (`make ripple`, 1682 CPU-s of user time for its five runs on commit
+317e141), and the shortest block bench of each block 3 to 46 s at tt with low passives (doc/crossings.rst).
 
 ### 1.4 Model
 
@@ -180,21 +198,22 @@ clocks in the 1 ms.
 | ff_hot, 100 nA | 59.5 | 0.039 | 1.31 | 0 |
 | ff_hot, 300 nA | 70.1 | 0.081 | 2.20 | 0 |
 
-The model's ripple runs above that of the transistor regulate at every corner and load (for example 86.8 against
-70.6 mV at tt with 300 nA, and 43.3 against 38.3 mV at tt with no load), because stage 1 is fitted as a straight
-line over the pump-down range, which lets VNEG1 fall too far between bursts. The ripple and the long bursts of the
-records are therefore model figures only. They agree with the transistor runs in one respect: at tt and ss_cold
-with 300 nA the loop sits near the point where four-clock bursts appear. The supply current at tt with 100 nA
-(1.17 uA) is close to the transistor figure (1.14 uA).
+Stage 1 is fitted as a straight line over the pump-down range, which lets VNEG1 move too far between bursts, so
+the ripple and the long bursts of the records are model figures only. Against regulate_long with the same noise
+(transistors, 300 nA, section 1.1) the model gives 59.0 against 53.9 mV at tt, 56.7 against 61.5 mV at ss_cold and
+70.1 against 62.2 mV at ff_hot. With the regulation bursts of section 2 the records hold no burst over two clocks
+at tt and ff_hot with 300 nA, while at ss_cold with 300 nA the load needs three- and four-clock bursts. The supply
+current at tt with 100 nA (1.11 uA) is close to the transistor figure of the sign-off (1.15 uA).
 
 ### 1.5 Controller layout
 
 flow/run.sh takes burst_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the slow and fast
 Liberty, a 5 % derate and the 10 MHz clock (doc/burst_ctrl_flow.rst). The bench flow of
 `signoff sim signoff/kabnegbiaspump.toml flow` gave 0 routing, DRC and antenna violations, a setup slack of
-37.33 ns (slow corner) and a hold slack of 0.178 ns (fast corner), with 172 cells, 1968 um2 of cell area and
-about 100 CPU-s for one run, on the controller before the reference-good input and the reset synchroniser were
-added. With them the clean-clone sign-off gave 41.57 ns and 0.109 ns (section 1).
+37.33 ns (slow corner) and a hold slack of 0.178 ns (fast corner), with 172 cells and 1968 um2 of cell area, on the
+controller before the reference-good input, the reset synchroniser and the regulation burst rule of section 2
+were added. With them the clean-clone sign-off of section 1 gave 0 violations, 41.33 ns of setup slack (slow
+corner) and 0.110 ns of hold slack (fast corner), in 126 CPU-s.
 
 ## 2. Operation
 
@@ -263,14 +282,16 @@ tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (
 drawn without its deep n-well, so PW2 joins the substrate) is caught by LVS in every `signoff run`.
 
 Alone, clocked continuously at 10 MHz into 20 pF and 400 nA, the extracted core pumps VBB from 0 V to -1.35 V in
-the times below (row core_pumpdown, limit 50 us; bench core of signoff/pump_core.toml, from the same clean-clone CI run as
-section 1).
+the times below (row core_pumpdown, limit 50 us; bench core of signoff/pump_core.toml, from the same clean-clone CI
+run as section 1). signoff/pump_core.toml adds the crossing ss_cold_high_passives (slow transistors, 1.1 V, 0 C,
+high poly resistance and MIM capacitance) to the specification's corners, because the clock driver's delays are
+poly RC and its logic is not (doc/crossings.rst).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Pump-down to -1.35 V (us) | 5.73 | 9.64 | 4.08 |
-| Open-circuit VBB (V) | -2.28 | -2.08 | -2.48 |
-| Open-circuit VNEG1 (V) | -1.10 | -1.00 | -1.20 |
+| Figure | tt | ss_cold | ff_hot | ss_cold_high_passives |
+|---|---|---|---|---|
+| Pump-down to -1.35 V (us) | 5.72 | 9.59 | 4.02 | 8.19 |
+| Open-circuit VBB (V) | -2.29 | -2.08 | -2.47 | -2.10 |
+| Open-circuit VNEG1 (V) | -1.11 | -1.00 | -1.19 | -1.02 |
 
 ## 5. Files
 
