@@ -152,11 +152,11 @@ crossings: rtl extract
 npn: rtl
 	signoff sim $(WHOLE) npn --corner tt,ss_cold,ff_hot --schematic --at iload=0,300e-9 --samples 0 --out build/npn
 
-# Comparator noise estimate, and regulation at ff_hot with 300 nA and a random
-# offset for each decision at twice the estimate (OFFSET, V rms)
+# Comparator noise estimate, and long regulation at ff_hot with 300 nA and a
+# random offset for each decision at twice the estimate (OFFSET, V rms)
 noise: rtl extract
 	signoff sim $(BLOCK_CONFIG) comparator_noise --corner tt,ss_cold,ff_hot --schematic --samples 0 --out build/noise/estimate
-	signoff sim $(WHOLE) regulate_offset --corner ff_hot --at iload=300e-9 --at offset_rms=$(OFFSET) --samples 0 --out build/noise/regulate
+	signoff sim $(WHOLE) regulate_long --corner ff_hot --at iload=300e-9 --at noise_rms=$(OFFSET) --samples 0 --out build/noise/regulate
 
 # 160 us of regulation at 300 nA with each corner's comparator noise estimate
 # as a seeded offset for each decision, ripple over at least 120 us

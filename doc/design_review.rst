@@ -134,9 +134,9 @@ T6     Conditions never run                                  minor     Crossing 
                                                                                                                             ff, 1.1 V, 0 C, and the n+ nodes (pending)
 T7     Ripple against comparator noise: 92 mV with 1.0 mV    serious   Estimate the noise; keep a factor of 2 to the level  comparator_noise (.noise, an estimate): 0.39, 0.31
        rms of offset per decision                                      that breaks the ripple row                           and 0.49 mV rms at the tap at tt, ss_cold,
-                                                                                                                            ff_hot. regulate_offset (extracted core, ff_hot,
+                                                                                                                            ff_hot. regulate_long (extracted core, ff_hot,
                                                                                                                             300 nA, seeded offset of 0.99 mV rms for each
-                                                                                                                            decision): ripple 59.9 mV, VBB -1.478 to
+                                                                                                                            decision, 146 us): ripple 66.0 mV, VBB -1.474 to
                                                                                                                             -1.540 V, within 80 mV. Model records of 1 ms
                                                                                                                             with the estimated noise and the bursts of T9:
                                                                                                                             no burst over two clocks at tt with 300 nA, and

@@ -90,8 +90,8 @@ comparator as schematics unless marked schematic.
 | Comparator input-referred noise at the tap, an estimate (mV rms) | 0.39 | 0.31 | 0.49 | `make noise` (comparator_noise, .noise of the input pair in its integration phase with the tap's kT/C), schematic |
 | Ripple over at least 120 us with that noise as a seeded offset for each decision, 300 nA (mV) | 53.9 | 61.5 | 62.2 | `make ripple` (regulate_long) |
 | VBB range over that window (V) | -1.472 to -1.526 | -1.470 to -1.532 | -1.478 to -1.540 | `make ripple` (regulate_long) |
-| Ripple with a seeded offset of 0.99 mV rms for each decision, 300 nA (mV) | | | 59.9 | `make noise` (regulate_offset) |
-| VBB range with that offset (V) | | | -1.478 to -1.540 | `make noise` (regulate_offset) |
+| Ripple over at least 120 us with twice that noise, 0.99 mV rms, 300 nA (mV) | | | 66.0 | `make noise` (regulate_long) |
+| VBB range with that noise (V) | | | -1.474 to -1.540 | `make noise` (regulate_long) |
 | Coarse threshold at VBB (V) | -1.381 | -1.391 | -1.354 | `make blocks` (comparator_coarse), schematic |
 
 The npn bench adds the kit's vertical NPN (deep n-well, p-well, n+) at every n+ diffusion in PW1 and PW2, scaled to
@@ -101,7 +101,8 @@ leave VBB about 12 mV higher, and -1.35 V is crossed one two-clock burst later. 
 taken over the whole limit cycles of at least 120 us after the landing, with the comparator's noise estimate as a
 Gaussian offset at the tap for each decision (seeded), and the longest burst in that window was 2, 4 and 2 clocks.
 At tt with low passives the same run gave 63.6 mV (longest burst 3) and with high passives 39.2 mV, the largest
-figure 63.6 mV against the limit of 80 mV. All runs of this table were made on commit 317e141. The switch-gate
+figure 63.6 mV against the limit of 80 mV. All runs of this table were made on commit 317e141, except the run with 0.99 mV rms, made with the same circuit
+and logic on the commit that moved `make noise` to regulate_long. The switch-gate
 margins and the crossings of the specification's ranges are in doc/crossings.rst.
 
 ### 1.2 Block benches
@@ -325,7 +326,7 @@ what it needs, runs the example above and `make test`, and prints its CPU time.
 `make layout` draws the core and runs its DRC, LVS and extraction through `signoff run --only drc,lvs,pex`, and
 writes doc/pump_core_layout.png. `make blocks` runs every block bench at the three corners on the schematic,
 `make crossings` the crossing runs of doc/crossings.rst, `make npn` the start-up with the deep-n-well NPNs, and
-`make noise` the comparator noise estimate and regulation with a random offset for each decision, and `make ripple`
+`make noise` the comparator noise estimate and regulate_long at ff_hot with twice that noise, and `make ripple`
 160 us of regulation with 300 nA and the comparator's estimated noise at the three corners and at tt with low and
 high passives (bench regulate_long, row ripple_long of benches/whole.toml).
 
