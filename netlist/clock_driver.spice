@@ -113,7 +113,7 @@ xda_drv_n   da_drive   ga         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xda_nor_n   da_drive   p          gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, holds the drive low while p is high
 xda_drv_p   da_nor     ga         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ series pair, drives only the 340 kohm resistor
 xda_nor_p   da_drive   p          da_nor vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ in series, same width
 xda_res     da_drive   da_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=45.72   $ 340 kohm, same snake as the plate delay
@@ -150,7 +150,7 @@ xdb_drv_n   db_drive   gb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xdb_nor_n   db_drive   pb         gnd   gnd   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ minimum, holds the drive low while pb is high
 xdb_drv_p   db_nor     gb         vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ twice the NMOS for even edges
++ ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ series pair, drives only the 340 kohm resistor
 xdb_nor_p   db_drive   pb         db_nor vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ in series, same width
 xdb_res     db_drive   db_rc      gnd   sky130_fd_pr__res_xhigh_po_0p35 l=45.72   $ 340 kohm, same snake as the plate delay
