@@ -70,8 +70,11 @@ $(CORE_GDS): $(LAYOUTS)
 	$(MAGIC) layout/pump_stage2.tcl </dev/null
 	$(MAGIC) layout/pump_core.tcl </dev/null
 
+# The sign-off deck leaves out the kit's P+ tap to n-well space (diff/tap.11),
+# which tools/tap_space.py measures on the flattened core.
 layout: tools $(CORE_GDS)
 	signoff run $(CORE) --only drc,lvs,pex
+	$(PYTHON) tools/tap_space.py $(CORE_GDS) pump_core
 	$(KLAYOUT_PYTHON) tools/layout_png.py $(CORE_GDS) pump_core doc/pump_core_layout.png
 
 # The whole-circuit benches simulate this extraction, which keeps the
@@ -192,9 +195,10 @@ flow:
 unit: tools
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, and the target fails if either does.
+# The tap space and both configurations run, and the target fails if any does.
 test: rtl extract unit
-	status=0; signoff run $(CORE) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; $(PYTHON) tools/tap_space.py $(CORE_GDS) pump_core || status=1; \
+	    signoff run $(CORE) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build

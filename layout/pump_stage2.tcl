@@ -238,7 +238,9 @@ mos xbuffer3_p1 pthin 4    0.15 7.2  $prow 0 topc 0
 mos xbuffer3_p2 pthin 4    0.15 9.8  $prow 0 topc 0
 mos xbuffer3_p3 pthin 4    0.15 12.4 $prow 0 topc 0
 mos xpullup     pthin 1.68 0.15 15.0 $prow 0 topc 0
-rect nwell 0.945 33.55 16.2 39.84
+# the buffers' n-well starts 0.15 um above the NMOS rings' P+ taps, which
+# need 0.13 um to any n-well (diff/tap.11)
+rect nwell 0.945 33.6 16.2 39.84
 
 # pw2 devices in the upper row, the cascode in the ring n-well above them.
 # The kick restore shares a ring side with the clear restore, and each clear

@@ -21,6 +21,7 @@ fi
 
 # Simulators, layout tools and the sign-off command come with the machine
 status=0
+"$python" -c "import klayout.db" 2>/dev/null || { echo "require.sh: $python lacks the klayout module" >&2; status=1; }
 for tool in ngspice iverilog signoff magic netgen klayout; do
     command -v "$tool" >/dev/null || { echo "require.sh: missing tool $tool" >&2; status=1; }
 done
