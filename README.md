@@ -136,7 +136,9 @@ corners, schematic, without wire estimates, which the extracted core supplies to
 against the budget of 150 min that the review of the first build set (T3), so the budget is missed and stands in
 signoff/pending (cpu). The time of each run, taken from the start and end of its run folder in that sign-off (one
 ngspice thread a run, eight runs at a time on 8 cores), adds up as below. On a machine with two cores the same
-work needs at least 84 minutes of the 120 that CI is given.
+work needs at least 84 minutes of the 120 that CI is given. A later clean-clone run of commit 5782a42, with the
+same benches and corners and the stage-2 n-well moved by 0.05 um, printed 180.3 min (178.07 user, 2.21 system) in
+2111 s of wall time, which is at least 90 minutes on two cores.
 
 | Bench | Runs | CPU (min) | Longest run (s) |
 |---|---|---|---|
