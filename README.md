@@ -282,9 +282,9 @@ draws the core and runs DRC (the kit's KLayout deck and Magic's full rules), net
 extraction through `signoff run signoff/pump_core.toml --only drc,lvs,pex`; on this machine that gave 0 DRC errors
 in both decks and an LVS match of 119 devices and 5 ports. The sign-off deck does not hold the kit's rule diff/tap.11
 (a P+ tap at least 0.13 um from any n-well), so `make layout` and `make test` also run tools/tap_space.py on the
-flattened core. On this machine it found no place under 0.13 um; the nearest P+ taps are the level shifters'
-buffer NMOS rings, 0.15 um below their buffers' n-well. `make layout` writes the picture above, doc/pump_core_layout.png, with
-tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (a deliberate test bug: stage 2
+flattened core. In the clean-clone CI run of commit 5782a42 it found no place under 0.13 um. The level shifters'
+buffer NMOS rings are drawn 0.15 um below their buffers' n-well. `make layout` writes the picture above,
+doc/pump_core_layout.png, with tools/layout_png.py. The planted fault tests/faults/stage2_no_deep_nwell.patch (a deliberate test bug: stage 2
 drawn without its deep n-well, so PW2 joins the substrate) is caught by LVS in every `signoff run`.
 
 Alone, clocked continuously at 10 MHz into 20 pF and 400 nA, the extracted core pumps VBB from 0 V to -1.35 V in
@@ -325,12 +325,13 @@ NumPy, Matplotlib and pytest from the distribution where they are missing, draws
 figures and writes build/powerup_CORNER.png.
 
 `make test` builds the controller and the layout from source, extracts the core, runs the measurement tests, the
-P+ tap to n-well space of the core and then `signoff run` on both configurations, signoff/pump_core.toml and signoff/kabnegbiaspump.toml. `.ci/run` installs
-what it needs, runs the example above and `make test`, and prints its CPU time.
+P+ tap to n-well space of the core and then `signoff run` on both configurations, signoff/pump_core.toml and
+signoff/kabnegbiaspump.toml. `.ci/run` installs what it needs, runs the example above and `make test`, and prints
+its CPU time.
 
 `make layout` draws the core, runs its DRC, LVS and extraction through `signoff run --only drc,lvs,pex` and the
-P+ tap to n-well space (tools/tap_space.py), and writes doc/pump_core_layout.png. `make blocks` runs every block bench at the three corners on the schematic,
-`make crossings` the crossing runs of doc/crossings.rst, `make npn` the start-up with the deep-n-well NPNs, and
+P+ tap to n-well space (tools/tap_space.py), and writes doc/pump_core_layout.png. `make blocks` runs every block
+bench at the three corners on the schematic, `make crossings` the crossing runs of doc/crossings.rst, `make npn` the start-up with the deep-n-well NPNs, and
 `make noise` the comparator noise estimate and regulate_long at ff_hot with twice that noise, and `make ripple`
 160 us of regulation with 300 nA and the comparator's estimated noise at the three corners and at tt with low and
 high passives (bench regulate_long, row ripple_long of benches/whole.toml).
@@ -346,6 +347,6 @@ runs and the model records, and runs `make test` first where there are no sign-o
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout, OpenROAD, Yosys
 and the OpenROAD flow scripts (FLOW_HOME), the sky130A PDK
 under PDK_ROOT, Python 3 with NumPy, pytest and Matplotlib, the klayout Python module ($PYTHON_EXE for the layout
-picture, the system's Python 3 for the tap space), and `signoff`, the sign-off command of this machine. `signoff run` judges every row of the specification
-at the three corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+picture, the system's Python 3 for the tap space and its tests), and `signoff`, the sign-off command of this machine.
+`signoff run` judges every row of the specification at the three corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which CI prints.
